@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# lock.py  closed-loop lock step, N 850 to 858
+# ------------------------------------------------------------------------------
+
+import resource
+import sys
+from pathlib import Path
+
+import rig
+from rig import PERIOD, T_ALIGN
+from guntra import measure
+
+STEP_AT = T_ALIGN + 12.5 * PERIOD
+RUN_AFTER_STEP = 110e-6
+
+
+def main():
+    header = rig.header_at()
+    vdd = rig.header_vdd(header)
+    code, _ = rig.production_code()
+    phi = rig.calibrate_phase(header, code, 850)
+
+    deck = rig.loop_deck(header, code, 850, STEP_AT + RUN_AFTER_STEP, phi, rig.VTUNE_LOCK[850],
+                         t_step=STEP_AT, step_to=858, title="guntra lock step")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    rig.run(deck, "lock")
+    elapsed = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+
+    folder = Path(rig.signoff_env()["SIGNOFF_DIR"])
+    data = measure.read_wrdata(folder / "loop.txt", 4)
+    edges = rig.fb_edges(data, vdd)
+    settle = measure.settling_time(edges, STEP_AT)
+    (folder / "lock_edges.txt").write_text(
+        "# FB rising edges at the macro pin, s; step at {:.9g} s\n".format(STEP_AT)
+        + "\n".join(f"{edge:.15e}" for edge in edges) + "\n")
+    print(f"lock transient: {elapsed:.0f} s of CPU on one thread, code {code}, preset {phi * 1e3:.1f} ps")
+    rig.figure("code", code)
+    rig.figure("settle_us", settle * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rig.BenchError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"lock: {error}")

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# power.py  locked power from VDD, IBIAS included
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import rig
+from rig import PERIOD, T_ALIGN
+from guntra import measure
+
+CYCLES = 10
+
+
+def main():
+    header = rig.header_at()
+    vdd = rig.header_vdd(header)
+    code, _ = rig.production_code()
+    start = T_ALIGN + 2 * PERIOD - 0.1 * PERIOD
+    stop = start + CYCLES * PERIOD
+    deck = rig.loop_deck(header, code, 858, stop + 10e-9, 0.0, rig.VTUNE_LOCK[858],
+                         save=("i(vsupply)", "v(vtune)"), title="guntra locked power")
+    rig.run(deck, "power")
+    data = measure.read_wrdata(Path(rig.signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 4)
+    time, current = data[:, 0], -data[:, 1]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 100:
+        raise rig.BenchError("too few samples in the power window")
+
+    # IBIAS is fed from the VDD node, so it is in I(VDD)
+    charge = np.trapezoid(current[inside], time[inside])
+    power = vdd * charge / (time[inside][-1] - time[inside][0])
+    if not 1e-6 < power < 1e-2:
+        raise rig.BenchError(f"power {power} W is not a working macro")
+    rig.figure("code", code)
+    rig.figure("power_uw", power * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rig.BenchError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"power: {error}")

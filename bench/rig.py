@@ -1,0 +1,267 @@
+# ------------------------------------------------------------------------------
+# rig.py  ngspice runs for the command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from guntra import measure, trim  # noqa: E402
+
+VTUNE_LOCK = {850: 0.72, 858: 0.88}
+F_REF = 2e6
+PERIOD = 1 / F_REF
+T_ALIGN = 20e-9
+ICP_NOMINAL = 10e-6
+C1_NOMINAL = 47e-12
+C2_NOMINAL = 3.0e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment from signoff
+# ------------------------------------------------------------------------------
+def signoff_env():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def header_at(temp=None, vdd=None):
+    """The corner's header, with temperature and supply overridden where given."""
+    text = Path(signoff_env()["SIGNOFF_HEADER"]).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if count != 1:
+            raise BenchError("header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", text)
+        if count != 1:
+            raise BenchError("header has no single .param vdd line")
+    return text
+
+
+def header_vdd(text):
+    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise BenchError("header has no single .param vdd line")
+    return float(found[0])
+
+
+def cells():
+    env = signoff_env()
+    return "\n".join([
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'ip/guntra.spice'}",
+        f".include {ROOT / 'bench/vcodiv.spice'}",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+def run(deck, name):
+    folder = Path(signoff_env()["SIGNOFF_DIR"])
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    spiceinit = folder / ".spiceinit"
+    if not spiceinit.exists():
+        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
+    return log
+
+
+def values(log, key):
+    """Lines 'key NAME = number' printed by echo in a deck."""
+    found = {}
+    for match in re.finditer(rf"(?m)^{key}\s+(\S+)\s*=\s*(\S+)\s*$", log):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise BenchError(f"unparsed value in line '{match.group(0)}'") from error
+    return found
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Sources shared by the macro benches
+# ------------------------------------------------------------------------------
+def trim_sources(code):
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit}_drive 0 {level}")
+        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def supply_sources(ripple=""):
+    return "\n".join([
+        f"vsupply supply 0 {ripple or '{vdd}'}",
+        "rsupply supply vdd 1",
+        "vdrv vdrv 0 {vdd}",
+        "ibias vdd ibias 10u",
+        "rbias vdd ibias 100meg",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Production trim at 27 C and 1.8 V on the run's own process corner
+# ------------------------------------------------------------------------------
+def trim_readings():
+    control = []
+    for code in trim.CODES:
+        for bit in range(4):
+            level = 1.8 if (code >> bit) & 1 else 0.0
+            control.append(f"alter vtrim{bit} dc = {level}")
+        control += ["op", f'echo "atest {code} = $&v(atest)"']
+    deck = "\n".join([
+        "* guntra trim readings",
+        header_at(temp=27, vdd=1.8),
+        cells(),
+        "xdut vdd 0 ref fb ibias trim3 trim2 trim1 trim0 test vtune atest guntra",
+        supply_sources(),
+        trim_sources(0),
+        "vtest test 0 {vdd}",
+        "vref ref 0 0",
+        "vfb fb 0 0",
+        "vtune vtune 0 0.8",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ])
+    log = run(deck, "trim_readings")
+    readings = {int(code): value for code, value in values(log, "atest").items()}
+    if len(readings) != len(trim.CODES):
+        raise BenchError(f"read {len(readings)} of {len(trim.CODES)} trim codes")
+    return readings
+
+
+def production_code():
+    readings = trim_readings()
+    code, icp_r = trim.pick_code(readings)
+    return code, readings
+
+
+# ------------------------------------------------------------------------------
+# Closed loop: macro, bench VCO and divider, kit buffers on REF and FB
+# ------------------------------------------------------------------------------
+# trtol=1 makes the step control resolve every clock edge. At the default of
+# 7 it steps over the 0.2 ns edges and the FB edge time is off by up to 2 ns.
+LOOP_OPTIONS = ".options reltol=1e-4 trtol=1"
+
+# PFD idle state, both clocks low after a reset. An asserted UP is stable too,
+# so without these the first cycle can start with a spurious pump pulse.
+PFD_HIGH = ("refb", "fbb", "up_stateb", "dn_stateb", "up_armed", "dn_armed", "reset_b",
+            "reset_d2", "reset_late_b", "up_pre", "dn_pre")
+PFD_LOW = ("up_set", "dn_set", "up_armedb", "dn_armedb", "reset_d1", "reset_d3",
+           "up_mid", "upb_pre", "dn_mid", "dnb_pre")
+
+
+def pfd_idle(vdd):
+    presets = {f"xdut.xpfd.{node}": vdd for node in PFD_HIGH}
+    presets.update({f"xdut.xpfd.{node}": 0 for node in PFD_LOW})
+    presets.update({"xdut.up": 0, "xdut.upb": vdd, "xdut.dn": 0, "xdut.dnb": vdd})
+    return presets
+
+
+def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to=None,
+              ripple="", tmax=1e-9, save=("v(fb)", "v(vtune)"), title="guntra closed loop"):
+    if t_step is None:
+        nmod = f"vnmod nmod 0 {modulus}"
+    else:
+        nmod = f"vnmod nmod 0 pwl(0 {modulus} {t_step:.12g} {modulus} {t_step + 1e-9:.12g} {step_to})"
+    presets = {"vtune": vtune, "xdut.xlf.c1top": vtune, "xvco.phi": phi_ns}
+    presets.update(pfd_idle(header_vdd(header)))
+    ic = " ".join(f"v({node})={value}" for node, value in presets.items())
+    return "\n".join([
+        f"* {title}",
+        header,
+        cells(),
+        "xdut vdd 0 ref fb ibias trim3 trim2 trim1 trim0 test vtune atest guntra",
+        supply_sources(ripple),
+        trim_sources(code),
+        "vtest test 0 0",
+        f"vrefsrc refedge 0 pulse(0 {{vdd}} {T_ALIGN - 0.1e-9:.12g} 0.2n 0.2n 249.8n 500n)",
+        "rrefsrc refedge refsrc 50",
+        "crefsrc refsrc 0 1p",
+        "xbufref refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2",
+        "vband band 0 1.708",
+        nmod,
+        f"xvco vtune band nmod fbsrc vdrv 0 vcodiv talign={T_ALIGN:.12g}",
+        "xbuffb fbsrc 0 0 vdrv vdrv fb sky130_fd_sc_hd__buf_2",
+        f".ic {ic}",
+        LOOP_OPTIONS,
+        ".control",
+        "save " + " ".join(save),
+        f"tran 0.1n {t_stop:.12g} 0 {tmax:.12g}",
+        "wrdata loop.txt " + " ".join(save),
+        ".endc",
+        ".end",
+    ])
+
+
+def fb_edges(data, vdd):
+    return measure.crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
+
+
+def calibrate_phase(header, code, modulus, cycles=10, rounds=2):
+    """Preset of the VCO phase for zero net pump charge per cycle at the lock point.
+
+    Each round runs the loop for a few cycles, pairs each cycle's net charge
+    into the filter (from both capacitor voltages) with that cycle's FB minus
+    REF time at the pins, and fits the line through them to find the static
+    offset at which the charge is zero. The next preset starts there. The
+    offset comes from buffer, PFD and pump mismatch and charge injection
+    (about -150 ps at tt), and 3 ps of error is already 1 ppm.
+    """
+    vtune = VTUNE_LOCK[modulus]
+    vdd = header_vdd(header)
+    phi = 0.0
+    t_stop = T_ALIGN + (cycles - 0.5) * PERIOD
+    probes = ("v(vtune)", "v(xdut.xlf.c1top)", "v(ref)", "v(fb)")
+    for _ in range(rounds):
+        deck = loop_deck(header, code, modulus, t_stop, phi, vtune, save=probes,
+                         title="guntra phase preset")
+        run(deck, "phase_preset")
+        data = measure.read_wrdata(Path(signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 8)
+        time = data[:, 0]
+        ref = measure.crossings(time, data[:, 5], vdd / 2)
+        fb = measure.crossings(time, data[:, 7], vdd / 2)
+        if len(ref) != cycles or len(fb) != cycles:
+            raise BenchError(f"phase preset run: {len(ref)} REF and {len(fb)} FB edges in {cycles} cycles")
+        quiet = T_ALIGN - 0.1 * PERIOD + np.arange(1, cycles) * PERIOD
+        charge = (C1_NOMINAL * np.interp(quiet, time, data[:, 3])
+                  + C2_NOMINAL * np.interp(quiet, time, data[:, 1]))
+        offset = (fb - ref)[1:cycles - 1]
+        slope, intercept = np.polyfit(offset, np.diff(charge), 1)
+        if not 0.5 * ICP_NOMINAL < slope < 2 * ICP_NOMINAL:
+            raise BenchError(f"phase preset run: charge slope {slope:.3g} A is not the pump's")
+        balance = -intercept / slope
+
+        # a later FB edge comes from a smaller phase preset
+        phi += (fb[0] - ref[0] - balance) * 1e9
+    return phi

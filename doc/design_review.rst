@@ -1,0 +1,134 @@
+=========================
+Guntra design review
+=========================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second set of cases (S1 to S3) was found
+later from the same documents. The table below keeps each failing case,
+its severity, the fix, and the test or run that covers it. Rows named in the
+last column are ``signoff`` rows of ``signoff/guntra.toml``, run in CI at tt,
+slow_cold and fast_hot unless stated.
+
+1. Findings
+===========
+
+The findings are listed in the order of the review, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Only the UP and DOWN sources cascoded: the PMOS copy's Vds follows
+       VDD, about 4.4% UP/DOWN mismatch at fast_hot.
+     - breaks updn_mismatch
+     - Every mirror branch cascoded with the same gate bias. The current
+       steering pump has no switch in series with a mirror, so no replica
+       switches are needed.
+     - ``updn_mismatch``; crossings outside CI (not run yet)
+   * - R2
+     - DOWN headroom budgeted at its easiest corner; stacks out of
+       saturation at code 15, 85 C.
+     - breaks updn_mismatch
+     - Stacks sized at code 15 at their worst corners (UP at 1.62 V at
+       -40 C and 85 C, DOWN at 85 C). DOWN keeps only 32 mV over Vdsat at
+       85 C, short of the intended 50 mV.
+     - ``updn_mismatch`` at codes 0, 8, 15; crossing ff, 85 C, 1.62 V run
+       once on the pump alone
+   * - R3
+     - 1% systematic plus 1% random fills the 2% limit.
+     - breaks updn_mismatch_mc
+     - Matched devices of 768 um2 (NMOS) and 900 um2 (PMOS) for about 0.3%
+       sigma.
+     - ``updn_mismatch_mc`` (10 seeds)
+   * - R4
+     - A source switch lets the floating source node drain into VTUNE
+       after turn-off.
+     - breaks supply_ripple and spur
+     - Superseded by S3: the mirror devices conduct all the time and the
+       current is steered at the cascode sources, so no node floats.
+     - ``cp_charge`` (charge per pulse, pending at slow_cold);
+       ``supply_quiet``
+   * - R5
+     - The turn-on kick of the source node moves the shared PMOS gate and
+       lowers the slope at short errors.
+     - breaks cp_gain
+     - Superseded by S3: the source node never swings.
+     - ``cp_gain`` at codes 0, 7 and 15
+   * - R6
+     - Test steering as a pass gate in series with OUT sags UP above
+       0.85 V at -40 C.
+     - breaks updn_mismatch
+     - A third UP cascode steers the current into the replica; nothing is
+       in series with OUT.
+     - ``updn_mismatch`` up to 1.2 V; ``trim_process`` reads ATEST
+   * - R7
+     - The Icp of cp_gain was undefined.
+     - breaks cp_gain under one reading
+     - Icp is the mean of static UP and DOWN at 0.8 V, same code, same run.
+     - ``cp_gain``
+   * - R8
+     - The settling extractor passed a run that never stepped or never
+       settled.
+     - lock rows pass on a failed run
+     - Windows stamped at their end; errors for a run that never stepped,
+       never settled or ends too early.
+     - ``tests/test_measure.py``
+   * - R9
+     - Missing IBIAS or an open TEST path trims silently to code 0.
+     - silent mis-trim
+     - The trim procedure refuses readings outside 0.2 to 0.6 V,
+       non-monotonic readings and a P0 outside the code range.
+     - ``tests/test_trim.py``; ``trim_process``
+   * - R10
+     - A preset VTUNE without the loop's phase gives a lock figure that
+       depends on the start phase.
+     - breaks the agreement goal
+     - The lock bench presets VTUNE, the C1 node, the PFD state and the
+       VCO phase, the phase found from two short runs at the static offset.
+       The extractor refuses a start more than 1 ppm off.
+     - ``lock_tt``, ``lock``; ``tests/test_measure.py``
+   * - R11
+     - Closed-loop benches trimmed at their own corner, a state the product
+       never has.
+     - loop rows judged off the product's state
+     - Lock, supply and power trim at 27 C and 1.8 V on their own process,
+       R and C corner, then run at the corner's supply and temperature.
+     - ``lock``, ``supply_ripple``, ``power``; the model bench is not built
+   * - R12
+     - Trim holds Icp times R but not R times C1, so settling is slower at
+       slow_cold.
+     - costs margin on lock
+     - C1 kept at 47 pF while the lock at slow_cold holds.
+     - ``lock`` at slow_cold; the model bench is not built
+   * - R13
+     - The phase-noise estimate counted only R.
+     - costs margin on a stretch row
+     - Pump noise weighted by the reset-pulse duty.
+     - Not built yet (model bench, pending)
+   * - S1
+     - The rows required on extracted layout are judged on schematics, and
+       drawing a block removes its wire loads.
+     - rows judged off the product
+     - Once the pump, trim bank and bias are drawn, updn, cpgain and supply
+       run with their extracted netlists.
+     - Not built yet (layout, pending)
+   * - S2
+     - Supply ripple at exactly 25 times REF can miss every pump pulse.
+     - supply_ripple passes falsely
+     - The ripple period is 20.04 ns, so its edges slide 1 ns a reference
+       cycle and cross the whole pump pulse over 25 cycles.
+     - ``supply_ripple``
+   * - S3
+     - Switched-off current sources lose their node voltages and recover
+       too slowly (Cgs/gm of 32 ns) for the 1.5 to 5 ns pulses.
+     - breaks UP/DOWN charge balance and cp_gain
+     - The large mirror devices conduct all the time, and the current is
+       steered between output and dump cascodes by their gates. This costs
+       about 36 uW.
+     - ``cp_gain``, ``cp_charge``, ``power``

@@ -1,0 +1,103 @@
+==============================
+Guntra design failures
+==============================
+
+Each failure met while the macro was designed is kept here with its cause
+and its fix. Open items are also listed in ``signoff/pending``.
+
+1. Pump gate switches
+=====================
+
+1.1 UP cascode gates could not reach VBPC
+------------------------------------------
+
+A PMOS switch was first meant to pass VBPC to the UP output and dump
+cascode gates. VBPC is 0.24 to 0.77 V over the corners, below the PMOS
+threshold, and a 1 um PMOS passing 0.85 V measured 170 kOhm at tt and
+7.5 MOhm at slow_cold. Each UP gate driver is now an inverter whose low
+rail is VBPC, so an NMOS passes it.
+
+1.2 DOWN cascode gates do not reach VBNC at slow_cold (open)
+-------------------------------------------------------------
+
+VBNC is 0.92 V at slow_cold. The NMOS switch that passes it has about
+0.7 V of gate drive against a body-shifted threshold near 0.9 V, and the
+PMOS threshold there is 0.93 V, so no switch of either kind conducts well.
+The DOWN output cascode gate rises to 0.69 V in 0.3 ns and creeps to
+0.77 V by the end of a 2 ns pulse, and the pump sinks too little charge in
+short pulses: ``cp_charge.charge_fc`` reads 14.6 fC at slow_cold against
+the 4 fC budget (0.76 fC at tt). Wider switches gain about 40 mV. The
+candidate fixes are a second, static cascode under full-swing steering
+switches, or DOWN gate drivers from a level above VBNC. Neither is built
+yet, and the row is pending.
+
+2. Bias
+=======
+
+2.1 Zero-current state
+----------------------
+
+The first bias cascoded the VBPC branch with VBNC. At fast_hot it settled
+with every bias node at a rail and no current. The VBPC and VBNC branches
+now take only VBN, which is set by the IBIAS pin, and a supply ramp at
+slow_cold and fast_hot settles to the operating point within 5 us.
+
+3. Phase detector
+=================
+
+3.1 Reset pulse near its lower limit
+------------------------------------
+
+With the reset delay chain at L = 1.0 um the pulse was 1.80 ns at ss,
+1.98 V and -40 C, because the chain follows the supply more than the
+process. The chain was moved to L = 1.1 um, which gives 2.30 to 3.93 ns
+over tt, slow_cold, fast_hot and the two crossings.
+
+3.2 Output keepers
+------------------
+
+Weak cross-coupled keepers between the output driver inputs widened the
+UP/UPB crossing offset to 14 ps at tt and 16 ps at ff, 1.62 V, 85 C. They
+were removed, and the matched pass-gate path alone gives 2 to 8 ps.
+
+4. Testbenches
+==============
+
+4.1 FB edges stepped over
+-------------------------
+
+The bench VCO first drove its output from a B-source straight into the
+kit buffer. ngspice stepped over the 0.2 ns edges at its default trtol of
+7, because a B-source holds no charge and the buffer's gate charge is
+below chgtol, so FB edges were placed up to 2 ns off. A 50 Ohm, 1 pF
+source impedance now gives the step control a charge to watch, and the
+closed-loop benches run with reltol=1e-4 and trtol=1. The edge error over
+a 100 us free-running step is then under 1 ps against the exact solution.
+
+4.2 Lock bench not started locked
+---------------------------------
+
+The first lock run presets VTUNE and the C1 node to the lock voltage with
+the VCO phase aligned to REF. The ten-cycle FB frequency before the step
+read 5.5 ppm off, against the 1 ppm that the settling extractor accepts.
+The locked loop sits at a static offset of about -160 ps (FB early) at tt,
+set by buffer, PFD and pump charge injection, and the net charge from any
+other phase moves VTUNE through R at once. A preset from the charge drift
+alone converged too slowly. The preset is now found from two short runs,
+each fitting the charge per cycle against the FB minus REF time at the pins
+to find where the charge is zero. The pre-step frequency then reads within
+0.3 ppm.
+
+4.3 cpgain measurements lost between runs
+-----------------------------------------
+
+ngspice keeps each ``meas`` result in the plot of its own transient, so a
+gain formed after the next run read an empty vector. Each result is now
+copied into a control variable before the next run.
+
+4.4 Ringing in the held-OUT current
+-----------------------------------
+
+With the trapezoidal method the current into the OUT source rang by 20 nA
+from step to step in ``cp_charge``. The net charge was unchanged, but the
+readings were not usable. That bench runs with ``method=gear``.
