@@ -14,8 +14,8 @@ vbuf      vdd_buf    0  {vdd}
 *------------------------------------------------------------------------------
 * REF and FB
 *------------------------------------------------------------------------------
-* REF rises at 100 ns and every 500 ns after. The lead is REF's, so FB is late
-* for a positive one.
+* REF rises at 100 ns and every 500 ns after. A positive phase error means
+* REF ahead and FB late.
 vref      ref_src    0  pulse(0 {vdd} 100n 0.2n 0.2n 249.8n 500n)
 vfb0      fb_src0    0  pulse(0 {vdd} 100n 0.2n 0.2n 249.8n 500n)
 vfbr2     fb_srcr2   0  pulse(0 {vdd} 102n 0.2n 0.2n 249.8n 500n)

@@ -228,40 +228,48 @@ def fb_edges(data, vdd):
     return measure.crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
 
 
-def calibrate_phase(header, code, modulus, cycles=10, rounds=2):
+def preset_run(header, code, modulus, phi, cycles):
+    """FB minus REF at the pins and net filter charge for each pulse after the first."""
+    vdd = header_vdd(header)
+    probes = ("v(vtune)", "v(xdut.xlf.c1top)", "v(ref)", "v(fb)")
+    deck = loop_deck(header, code, modulus, T_ALIGN + (cycles - 0.5) * PERIOD, phi,
+                     VTUNE_LOCK[modulus], save=probes, title="guntra phase preset")
+    run(deck, "phase_preset")
+    data = measure.read_wrdata(Path(signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 8)
+    time = data[:, 0]
+    ref = measure.crossings(time, data[:, 5], vdd / 2)
+    fb = measure.crossings(time, data[:, 7], vdd / 2)
+    if len(ref) != cycles or len(fb) != cycles:
+        raise BenchError(f"phase preset run: {len(ref)} REF and {len(fb)} FB edges in {cycles} cycles")
+    quiet = T_ALIGN - 0.1 * PERIOD + np.arange(1, cycles) * PERIOD
+    charge = (C1_NOMINAL * np.interp(quiet, time, data[:, 3])
+              + C2_NOMINAL * np.interp(quiet, time, data[:, 1]))
+    offset = fb - ref
+    return offset[0], offset[1:cycles - 1], np.diff(charge)
+
+
+def calibrate_phase(header, code, modulus, cycles=4, spread=0.2):
     """Preset of the VCO phase for zero net pump charge per cycle at the lock point.
 
-    Each round runs the loop for a few cycles, pairs each cycle's net charge
-    into the filter (from both capacitor voltages) with that cycle's FB minus
-    REF time at the pins, and fits the line through them to find the static
-    offset at which the charge is zero. The next preset starts there. The
-    offset comes from buffer, PFD and pump mismatch and charge injection
-    (about -150 ps at tt), and 3 ps of error is already 1 ppm.
+    Two short runs start 200 ps apart. Each cycle's net charge into the filter
+    (from both capacitor voltages) is paired with that cycle's FB minus REF
+    time at the pins, and the line through the pairs gives the static offset
+    at which the charge is zero. A third run from there refines it. The offset
+    comes from buffer, PFD and pump mismatch and charge injection (about
+    -160 ps at tt), and an error of 3 ps is already 1 ppm.
     """
-    vtune = VTUNE_LOCK[modulus]
-    vdd = header_vdd(header)
-    phi = 0.0
-    t_stop = T_ALIGN + (cycles - 0.5) * PERIOD
-    probes = ("v(vtune)", "v(xdut.xlf.c1top)", "v(ref)", "v(fb)")
-    for _ in range(rounds):
-        deck = loop_deck(header, code, modulus, t_stop, phi, vtune, save=probes,
-                         title="guntra phase preset")
-        run(deck, "phase_preset")
-        data = measure.read_wrdata(Path(signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 8)
-        time = data[:, 0]
-        ref = measure.crossings(time, data[:, 5], vdd / 2)
-        fb = measure.crossings(time, data[:, 7], vdd / 2)
-        if len(ref) != cycles or len(fb) != cycles:
-            raise BenchError(f"phase preset run: {len(ref)} REF and {len(fb)} FB edges in {cycles} cycles")
-        quiet = T_ALIGN - 0.1 * PERIOD + np.arange(1, cycles) * PERIOD
-        charge = (C1_NOMINAL * np.interp(quiet, time, data[:, 3])
-                  + C2_NOMINAL * np.interp(quiet, time, data[:, 1]))
-        offset = (fb - ref)[1:cycles - 1]
-        slope, intercept = np.polyfit(offset, np.diff(charge), 1)
-        if not 0.5 * ICP_NOMINAL < slope < 2 * ICP_NOMINAL:
-            raise BenchError(f"phase preset run: charge slope {slope:.3g} A is not the pump's")
-        balance = -intercept / slope
+    starts, offsets, charges = [], [], []
+    for phi in (0.0, spread):
+        start, offset, charge = preset_run(header, code, modulus, phi, cycles)
+        starts.append(start + phi * 1e-9)
+        offsets.extend(offset)
+        charges.extend(charge)
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not 0.5 * ICP_NOMINAL < slope < 2 * ICP_NOMINAL:
+        raise BenchError(f"phase preset runs: charge slope {slope:.3g} A is not the pump's")
 
-        # a later FB edge comes from a smaller phase preset
-        phi += (fb[0] - ref[0] - balance) * 1e9
-    return phi
+    # a later FB edge comes from a smaller phase preset
+    phi = (np.mean(starts) + intercept / slope) * 1e9
+    start, offset, charge = preset_run(header, code, modulus, phi, cycles)
+    balance = offset[0] - charge[0] / slope
+    return phi + (start - balance) * 1e9
