@@ -6,6 +6,10 @@
 * and FB pins and Icp the mean of static UP and DOWN of the same code. It is
 * 1 for an ideal pump, and gain_err_pct is its worst distance from 1.
 
+* The DOWN steering node holds less charge than the default chgtol, so the
+* step control needs trtol=1 to see it. The gain error reads 56 % without.
+.options reltol=1e-4 trtol=1
+
 .param code=7 mode=0 terr=2n
 .param base=100n period=500n
 

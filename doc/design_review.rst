@@ -128,7 +128,8 @@ The findings are listed in the order of the review, most serious first.
      - Switched-off current sources lose their node voltages and recover
        too slowly (Cgs/gm of 32 ns) for the 1.5 to 5 ns pulses.
      - breaks UP/DOWN charge balance and cp_gain
-     - The large mirror devices conduct all the time, and the current is
-       steered between output and dump cascodes by their gates. This costs
+     - The large mirror devices conduct all the time. The UP current is
+       steered by the gates of its output and dump cascodes, the DOWN
+       current by full-swing switches above a static cascode. This costs
        about 36 uW.
      - ``cp_gain``, ``cp_charge``, ``power``

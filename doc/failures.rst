@@ -17,19 +17,45 @@ threshold, and a 1 um PMOS passing 0.85 V measured 170 kOhm at tt and
 7.5 MOhm at slow_cold. Each UP gate driver is now an inverter whose low
 rail is VBPC, so an NMOS passes it.
 
-1.2 DOWN cascode gates do not reach VBNC at slow_cold (open)
--------------------------------------------------------------
+1.2 DOWN cascode gates did not reach VBNC at slow_cold
+-------------------------------------------------------
 
-VBNC is 0.92 V at slow_cold. The NMOS switch that passes it has about
-0.7 V of gate drive against a body-shifted threshold near 0.9 V, and the
-PMOS threshold there is 0.93 V, so no switch of either kind conducts well.
-The DOWN output cascode gate rises to 0.69 V in 0.3 ns and creeps to
-0.77 V by the end of a 2 ns pulse, and the pump sinks too little charge in
-short pulses: ``cp_charge.charge_fc`` reads 14.6 fC at slow_cold against
-the 4 fC budget (0.76 fC at tt). Wider switches gain about 40 mV. The
-candidate fixes are a second, static cascode under full-swing steering
-switches, or DOWN gate drivers from a level above VBNC. Neither is built
-yet, and the row is pending.
+VBNC is 0.92 V at slow_cold. The NMOS switch that passed it to the DOWN
+output cascode gate had about 0.7 V of gate drive against a body-shifted
+threshold near 0.9 V, and the PMOS threshold there is 0.93 V, so no switch
+of either kind conducts well. The gate reached 0.77 V by the end of a 2 ns
+pulse and the pulse sank almost no charge. ``cp_charge.charge_fc`` read
+14.6 fC at slow_cold against the 4 fC budget, ``cpgain`` read 33.5 %, and
+the closed loop at slow_cold could not be preset to its lock point.
+
+Replica-diode gate drivers were tried first. They are too slow, because the
+L = 2 um diode has an ft near 0.27 GHz at slow_cold, and they read 15.4 fC.
+A PMOS with its well tied to VBNC beside each NMOS switch conducts only
+below threshold and gained about 20 mV.
+
+The DOWN cascode gate is now held at VBNC, so node k stays at the
+reference's drain voltage. Two NMOS switches with full-swing gates sit
+above the cascode and steer the current to OUT or to a dump at VDD. Their
+common node k2 steps from the dump level to OUT when DN rises, and that
+charge is lost from the DOWN pulse. The switch widths set the step so that
+the loss follows the UP side's own loss of about 4.5 fC per 2 ns pulse, so
+a change to the UP gate drivers needs the widths redone. The table below
+gives the results at OUT 0.8 V, from block runs of ``cp_charge`` and
+``updn`` on the schematic.
+
+============================  =========  ============
+Corner                        charge_fc  mismatch_pct
+============================  =========  ============
+tt                            1.12       0.14
+slow_cold                     2.87       0.14
+fast_hot                      2.29       0.20
+ss, -40 C, 1.98 V             0.69       0.29
+ff, 85 C, 1.62 V              1.71       0.23
+============================  =========  ============
+
+The charges on k2 are below ngspice's default chgtol, so ``cpgain`` must
+run with ``trtol=1`` (as the sign-off options give it). Without it the
+step control passes over them and the gain error reads 56 %.
 
 2. Bias
 =======
