@@ -130,6 +130,30 @@ def supply_sources(ripple=""):
 # ------------------------------------------------------------------------------
 # Production trim at 27 C and 1.8 V on the run's own process corner
 # ------------------------------------------------------------------------------
+def macro_deck(header, code, control, ref="0", fb="0", test="0", title="guntra macro"):
+    """The macro alone, VTUNE held at 0.8 V.
+
+    Every deck of a trim run is this netlist with other source values, so a
+    mismatch sample draws the same devices in each ngspice run of it.
+    """
+    return "\n".join([
+        f"* {title}",
+        header,
+        cells(),
+        "xdut vdd 0 ref fb ibias trim3 trim2 trim1 trim0 test vtune atest guntra",
+        supply_sources(),
+        trim_sources(code),
+        f"vtest test 0 {test}",
+        f"vref ref 0 {ref}",
+        f"vfb fb 0 {fb}",
+        "vtune vtune 0 dc 0.8 ac 1",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ])
+
+
 def trim_readings():
     control = []
     for code in trim.CODES:
@@ -137,22 +161,8 @@ def trim_readings():
             level = 1.8 if (code >> bit) & 1 else 0.0
             control.append(f"alter vtrim{bit} dc = {level}")
         control += ["op", f'echo "atest {code} = $&v(atest)"']
-    deck = "\n".join([
-        "* guntra trim readings",
-        header_at(temp=27, vdd=1.8),
-        cells(),
-        "xdut vdd 0 ref fb ibias trim3 trim2 trim1 trim0 test vtune atest guntra",
-        supply_sources(),
-        trim_sources(0),
-        "vtest test 0 {vdd}",
-        "vref ref 0 0",
-        "vfb fb 0 0",
-        "vtune vtune 0 0.8",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-    ])
+    deck = macro_deck(header_at(temp=27, vdd=1.8), 0, control, test="{vdd}",
+                      title="guntra trim readings")
     log = run(deck, "trim_readings")
     readings = {int(code): value for code, value in values(log, "atest").items()}
     if len(readings) != len(trim.CODES):

@@ -12,47 +12,30 @@ AC_FREQUENCY = 1e6
 
 
 def icp_r(code):
-    """Icp (mean of static UP and DOWN at 0.8 V) and R at the run's conditions."""
-    drive = {
-        "up":   {"vup": "{vdd}", "vupb": "0",     "vdn": "0",     "vdnb": "{vdd}"},
-        "down": {"vup": "0",     "vupb": "{vdd}", "vdn": "{vdd}", "vdnb": "0"},
-    }
+    """Icp (mean of static UP and DOWN at 0.8 V) and R at the run's conditions.
+
+    REF rises alone for a static UP, FB then resets the PFD, and FB rises
+    alone for a static DOWN. R is the real part of the filter's impedance at
+    1 MHz, where C1 adds 0.014 %, with the pump steered to the replica.
+    """
     header = rig.header_at()
     vdd = rig.header_vdd(header)
-    control = []
-    for name, levels in drive.items():
-        for source, level in levels.items():
-            control.append(f"alter {source} dc = {level.replace('{vdd}', str(vdd))}")
-        control += ["op", f'echo "current {name} = $&i(vout)"']
-    deck = "\n".join([
-        f"* guntra Icp and R at code {code}",
-        header,
-        rig.cells(),
-        "xbias ibias vbn vbnc vbpc vdd 0 guntra_bias",
-        "xtrim itrim vbn vbnc trim0 trim1 trim2 trim3 vdd 0 guntra_trim",
-        "xcp itrim vbpc vbnc up upb dn dnb test out atest vdd 0 guntra_cp",
-        "xlfpump vtune_pump atest 0 guntra_lf",
-        "xlf lfin lfatest 0 guntra_lf",
-        "vout out vtune_pump 0",
-        "vhold vtune_pump 0 0.8",
-        "vlf lfin 0 dc 0.8 ac 1",
-        "vsupply vdd 0 {vdd}",
-        "ibias vdd ibias 10u",
-        "rbias vdd ibias 100meg",
-        rig.trim_sources(code),
-        "vtest test 0 0",
-        "vup up 0 0",
-        "vupb upb 0 {vdd}",
-        "vdn dn 0 0",
-        "vdnb dnb 0 {vdd}",
-        ".control",
-        *control,
+    ref = "pwl(0 0 10n 0 10.2n {vdd} 600n {vdd} 600.2n 0)"
+    fb = "pwl(0 0 500n 0 500.2n {vdd} 700n {vdd} 700.2n 0 900n 0 900.2n {vdd})"
+    presets = " ".join(f"v({node})={value}" for node, value in rig.pfd_idle(vdd).items())
+    control = [
+        "tran 0.1n 1.5u 0 2n",
+        "meas tran current_up avg i(vtune) from=300n to=450n",
+        "meas tran current_down avg i(vtune) from=1200n to=1400n",
+        'echo "current up = $&current_up"',
+        'echo "current down = $&current_down"',
+        f"alter vtest dc = {vdd}",
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-        "let yreal = real(-i(vlf))",
+        "let yreal = real(-i(vtune))",
         'echo "admittance real = $&yreal"',
-        ".endc",
-        ".end",
-    ])
+    ]
+    deck = rig.macro_deck(header, code, control, ref=ref, fb=fb, title=f"guntra Icp and R at code {code}")
+    deck = deck.replace("\n.control", f"\n.ic {presets}\n.control", 1)
     log = rig.run(deck, f"icp_r_code{code}")
     current = rig.values(log, "current")
     admittance = rig.values(log, "admittance")
@@ -63,9 +46,7 @@ def icp_r(code):
         raise rig.BenchError(f"code {code}: pump current UP {up:.3g} A, DOWN {down:.3g} A")
     if admittance["real"] <= 0:
         raise rig.BenchError(f"code {code}: filter resistor reads no real admittance")
-    icp = (up + down) / 2
-    resistance = 1 / admittance["real"]
-    return icp, resistance
+    return (up + down) / 2, 1 / admittance["real"]
 
 
 def main():

@@ -30,7 +30,8 @@ The findings are listed in the order of the review, most serious first.
      - Every mirror branch cascoded with the same gate bias. The current
        steering pump has no switch in series with a mirror, so no replica
        switches are needed.
-     - ``updn_mismatch``; crossings outside CI (not run yet)
+     - ``updn_mismatch``; the pump's crossings (ss, -40 C, 1.98 V and ff,
+       85 C, 1.62 V) run once outside CI
    * - R2
      - DOWN headroom budgeted at its easiest corner; stacks out of
        saturation at code 15, 85 C.

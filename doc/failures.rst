@@ -127,3 +127,14 @@ copied into a control variable before the next run.
 With the trapezoidal method the current into the OUT source rang by 20 nA
 from step to step in ``cp_charge``. The net charge was unchanged, but the
 readings were not usable. That bench runs with ``method=gear``.
+
+4.5 Trim readings and Icp from different mismatch draws
+-------------------------------------------------------
+
+The trim bench first read ATEST from the whole macro and measured Icp and R
+on the blocks instanced one by one. ngspice draws each device's mismatch in
+netlist order, so in a mismatch sample the two runs drew different devices,
+and the code was judged on a part other than the one trimmed. Every run of
+the trim bench now uses one netlist, the macro with VTUNE held, and only
+source values change between runs. The same sample then reads the same
+ATEST in both (0.362121 V at code 7, seed 4).

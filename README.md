@@ -116,7 +116,10 @@ resistor and capacitor corner, then simulate at the corner's supply and temperat
 that code. REF and FB reach the macro through `sky130_fd_sc_hd__buf_2` from sources with
 0.2 ns edges and 50 Ohm, and VTUNE carries the VCO port's 0.5 pF. The lock bench starts
 locked: VTUNE, the C1 node and the PFD state are preset, and the VCO phase is preset to
-the loop's static offset, found from three short runs at the same corner. The supply
+the loop's static offset, found from three short runs at the same corner. The trim bench
+reads ATEST at every code in TEST mode, picks the code with `guntra/trim.py`, then measures
+static UP and DOWN through the PFD and R at 1 MHz. Its runs share one netlist, so a
+mismatch sample draws the same devices in each. The supply
 ripple runs at 20.04 ns, so its edges slide 1 ns later each reference cycle and cross the
 whole pump pulse within 20 cycles.
 
