@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import resource
-import sys
 from pathlib import Path
 
 import rig
@@ -40,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rig.BenchError, measure.MeasureError, ValueError) as error:
-        sys.exit(f"lock: {error}")
+    rig.bench_main("lock", main)

@@ -3,7 +3,6 @@
 # power.py  locked power from VDD, IBIAS included
 # ------------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rig.BenchError, measure.MeasureError, ValueError) as error:
-        sys.exit(f"power: {error}")
+    rig.bench_main("power", main)

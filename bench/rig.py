@@ -105,6 +105,14 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def bench_main(name, body):
+    """Runs a bench; any failure exits non-zero with its reason and no figure."""
+    try:
+        body()
+    except (BenchError, measure.MeasureError, trim.TrimError, ValueError) as error:
+        sys.exit(f"{name}: {error}")
+
+
 # ------------------------------------------------------------------------------
 # Sources shared by the macro benches
 # ------------------------------------------------------------------------------

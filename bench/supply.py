@@ -3,7 +3,6 @@
 # supply.py  locked VTUNE disturbance under supply ripple
 # ------------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import rig
@@ -64,7 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rig.BenchError, measure.MeasureError, ValueError) as error:
-        sys.exit(f"supply: {error}")
+    rig.bench_main("supply", main)

@@ -3,7 +3,6 @@
 # trimming.py  Icp times R after production trim
 # ------------------------------------------------------------------------------
 
-import sys
 
 import rig
 from guntra import trim
@@ -63,7 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (rig.BenchError, trim.TrimError, ValueError) as error:
-        sys.exit(f"trim: {error}")
+    rig.bench_main("trim", main)
