@@ -126,7 +126,7 @@ The findings are listed in the order of the review, most serious first.
        cycle and cross the whole pump pulse over 25 cycles. At tt the
        supply bench read 2.41 mV with the ripple locked to REF (20.00 ns)
        and 4.46 mV with it sliding, so the case holds.
-     - ``supply_ripple`` (pending at 4.90 mV)
+     - ``supply_ripple`` (pending at 3.38 mV, fast_hot)
    * - S3
      - Switched-off current sources lose their node voltages and recover
        too slowly (Cgs/gm of 32 ns) for the 1.5 to 5 ns pulses.

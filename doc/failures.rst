@@ -57,6 +57,32 @@ The charges on k2 are below ngspice's default chgtol, so ``cpgain`` must
 run with ``trtol=1`` (as the sign-off options give it). Without it the
 step control passes over them and the gain error reads 56 %.
 
+1.3 DOWN charge followed supply ripple
+-------------------------------------
+
+The supply bench read 4.46, 4.90 and 4.31 mV at tt, slow_cold and fast_hot
+against 3 mV. A block deck (PFD, bias, trim and pump, OUT held at 0.88 V,
+FB 0.15 ns early, 100 mV square ripple of 20 ns period on VDD) gave a
+spread of net charge per reference cycle over the ripple delay of 4.35 fC
+at tt and 4.63 fC at slow_cold.
+
+The DOWN switch and dump gates were driven high to VDD. Node k2 therefore
+followed VDD in the dump state and while DN was asserted, with slopes of
+about 0.9 and 0.6, and the charge that the DOWN pulse loses on k2 depended
+on VDD at turn-on and at turn-off. Running the PFD from a clean supply
+changed the spread by 0.2 fC only.
+
+The DOWN driver pull-ups now take VDD through a 21 kOhm res_high_po and
+1.8 pF MIM filter (vddf, 38 ns). The block spread is then 1.84, 1.24 and
+1.93 fC. ``cp_charge``, ``updn`` and ``cpgain`` moved by less than 0.2 fC,
+0.001 % and 0.03 %.
+
+The remainder comes from the UP source node a, whose capacitance to VSS
+(the 10 fF wire estimate) is charged from the UP current at each supply
+step. In a block run with that load tied to VDD instead, the spread fell
+to 0.41 fC at tt and 0.52 fC at fast_hot. The estimate is left to VSS until
+the layout shows where node a is routed, so the row stays pending.
+
 2. Bias
 =======
 

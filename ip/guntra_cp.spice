@@ -41,7 +41,7 @@ xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   a
 * It holds k at the reference's drain voltage, and full-swing switches above
 * it steer the current to OUT or to the dump.
 *
-* k2 steps from its dump level (VDD less a threshold) to OUT when DN rises,
+* k2 steps from its dump level (vddf less a threshold) to OUT when DN rises,
 * and that charge on k2 is lost from the DOWN pulse. The two switch widths
 * set the step so that the loss follows the UP side's own loss over the
 * corners, which keeps UP minus DOWN within 2.9 fC per 2 ns pulse at 0.8 V.
@@ -63,12 +63,15 @@ xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  a
 *------------------------------------------------------------------------------
 * DOWN switch drivers
 *------------------------------------------------------------------------------
-xgop1    gop     DNB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NOR, series pair at twice xguop
+* The high levels of gdo and gdd set k2 in both states, so these drivers pull
+* up to vddf. From VDD itself, supply ripple moved k2 inside a pump pulse and
+* with it the charge the pulse took from OUT.
+xgop1    gop     DNB     vddf    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NOR, series pair at twice xguop
 xgop2    gdo     TEST    gop     VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NOR, series pair at twice xguop
 xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xguon
 xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xguon
-xgdp1    gdd     DN      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ NAND, minimum L
-xgdp2    gdd     testb   VDD     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ NAND, minimum L
+xgdp1    gdd     DN      vddf    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ NAND, minimum L
+xgdp2    gdd     testb   vddf    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ NAND, minimum L
 xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NAND, series pair at twice xguon
 xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NAND, series pair at twice xguon
 
@@ -89,6 +92,10 @@ xgtn     gut     TEST    VBPC    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  a
 *------------------------------------------------------------------------------
 xdvpn    vbpcn   VDD     sky130_fd_pr__cap_mim_m3_1   w=30 l=30  $ 1.8 pF: a gate's charge lifts vbpcn 35 mV at tt
 
+* DOWN driver rail
+xrdf     VDD     vddf    VSS  sky130_fd_pr__res_high_po_0p35 l=20  $ about 21 kOhm, 38 ns with xcdf
+xcdf     vddf    VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30  $ 1.8 pF: 29 mV left of 100 mV ripple, a gdo edge droops it 13 mV
+
 * estimated wire loads, removed when drawn
 cwitrim  ITRIM   VSS     20f
 cwng     ng      VSS     20f
@@ -100,5 +107,6 @@ cwgud    gud     VSS     5f
 cwgdo    gdo     VSS     5f
 cwgdd    gdd     VSS     5f
 cwvbpcn  vbpcn   VSS     10f
+cwvddf   vddf    VSS     5f
 
 .ends guntra_cp

@@ -37,20 +37,20 @@ from an extracted layout or the model. All were made by `signoff run signoff/gun
 |---|---|---|---|---|---|
 | updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.20 % (fast_hot) | met |
 | updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 0.86 % (seed 9) | met |
-| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 1.10 % (fast_hot) | met |
-| trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.27 % (slow_cold) | met |
-| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 1.13 % (seed 2) | met |
-| trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.83 % (slow_cold, 85 C, 1.98 V) | met |
-| pretrim_spread | Icp times R at code 7 | printed | all three | -9.9 to +8.2 % | stretch |
+| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 1.07 % (fast_hot) | met |
+| trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.41 % (slow_cold) | met |
+| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.97 % (seed 4) | met |
+| trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.94 % (slow_cold, 85 C, 1.98 V) | met |
+| pretrim_spread | Icp times R at code 7 | printed | all three | -9.7 to +8.4 % | stretch |
 | lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 64.3 us | met |
 | lock | same | 100 us max | all three | 48.8 / 64.3 / 78.3 us (fast_hot / tt / slow_cold) | met |
-| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 4.90 mV (slow_cold) | pending |
+| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 2.90 / 2.58 / 3.38 mV (tt / slow_cold / fast_hot) | pending |
 | power | locked, VDD and IBIAS | 220 uW max | tt | 100.4 uW | met |
 | pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | met |
 | pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | met |
-| cp_charge | UP minus DOWN charge per 2 ns pulse | 4 fC max | all three | 2.87 fC (slow_cold) | met |
+| cp_charge | UP minus DOWN charge per 2 ns pulse | 4 fC max | all three | 2.72 fC (slow_cold) | met |
 | cp_leak | OUT leakage, both sources off | 100 pA max | all three | 5.7 pA (fast_hot) | met |
-| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 2.41 mV (fast_hot) | pending |
+| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 2.40 mV (fast_hot) | pending |
 
 The rows pm, model_lock_tt, phase_noise, ref_spur and the agreement goal need the loop
 model, and ctrl_bench, ctrl_reset and the flow rows need the control logic. Neither is
@@ -125,7 +125,7 @@ whole pump pulse within 20 cycles.
 
 ## 6. Notes on CI time
 
-The lock transient is the longest run. On one thread it took 463 s at tt, 505 s at
-slow_cold and 449 s at fast_hot (the run of `make check`, schematic), inside the budget of
+The lock transient is the longest run. On one thread it took 432 s at tt, 478 s at
+slow_cold and 418 s at fast_hot (the run of `make check`, schematic), inside the budget of
 8 minutes a corner. Trim and the three short preset runs add about a minute to each. The
 whole `signoff run` took 10 minutes on 8 cores.
