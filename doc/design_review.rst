@@ -53,8 +53,8 @@ The findings are listed in the order of the review, most serious first.
      - breaks supply_ripple and spur
      - Superseded by S3: the mirror devices conduct all the time and the
        current is steered at the cascode sources, so no node floats.
-     - ``cp_charge`` (charge per pulse, pending at slow_cold);
-       ``supply_quiet``
+     - ``cp_charge`` (charge per pulse); ``supply_quiet`` (pending at
+       2.40 mV, fast_hot)
    * - R5
      - The turn-on kick of the source node moves the shared PMOS gate and
        lowers the slope at short errors.
