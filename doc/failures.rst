@@ -3,7 +3,10 @@ Guntra design failures
 ==============================
 
 Each failure met while the macro was designed is kept here with its cause
-and its fix. Open items are also listed in ``signoff/pending``.
+and its fix. Open items are also listed in ``signoff/pending``. Every figure
+below is from the schematic (transistor netlists with estimated wire loads),
+from the bench or block run named with it. None is from a layout or the
+model.
 
 1. Pump gate switches
 =====================
@@ -15,7 +18,8 @@ A PMOS switch was first meant to pass VBPC to the UP output and dump
 cascode gates. VBPC is 0.24 to 0.77 V over the corners, below the PMOS
 threshold, and a 1 um PMOS passing 0.85 V measured 170 kOhm at tt and
 7.5 MOhm at slow_cold. Each UP gate driver is now an inverter whose low
-rail is VBPC, so an NMOS passes it.
+rail is VBPC, so an NMOS passes it. The resistances are from DC block runs
+of one switch at tt and slow_cold.
 
 1.2 DOWN cascode gates did not reach VBNC at slow_cold
 -------------------------------------------------------
@@ -103,14 +107,15 @@ slow_cold and fast_hot settles to the operating point within 5 us.
 With the reset delay chain at L = 1.0 um the pulse was 1.80 ns at ss,
 1.98 V and -40 C, because the chain follows the supply more than the
 process. The chain was moved to L = 1.1 um, which gives 2.30 to 3.93 ns
-over tt, slow_cold, fast_hot and the two crossings.
+over tt, slow_cold, fast_hot and the two crossings (``pfd_reset`` bench).
 
 3.2 Output keepers
 ------------------
 
 Weak cross-coupled keepers between the output driver inputs widened the
 UP/UPB crossing offset to 14 ps at tt and 16 ps at ff, 1.62 V, 85 C. They
-were removed, and the matched pass-gate path alone gives 2 to 8 ps.
+were removed, and the matched pass-gate path alone gives 2 to 8 ps
+(``pfd_reset`` bench, all five cases).
 
 4. Testbenches
 ==============
@@ -123,22 +128,26 @@ kit buffer. ngspice stepped over the 0.2 ns edges at its default trtol of
 7, because a B-source holds no charge and the buffer's gate charge is
 below chgtol, so FB edges were placed up to 2 ns off. A 50 Ohm, 1 pF
 source impedance now gives the step control a charge to watch, and the
-closed-loop benches run with reltol=1e-4 and trtol=1. The edge error over
-a 100 us free-running step is then under 1 ps against the exact solution.
+closed-loop benches run with reltol=1e-4 and trtol=1. In a run of
+``vcodiv`` alone at tt, VTUNE fixed and N stepped from 850 to 858, the FB
+edge error over 100 us is then under 1 ps against the exact solution.
 
 4.2 Lock bench not started locked
 ---------------------------------
 
-The first lock run presets VTUNE and the C1 node to the lock voltage with
+The first lock bench run at tt presets VTUNE and the C1 node to the lock voltage with
 the VCO phase aligned to REF. The ten-cycle FB frequency before the step
 read 5.5 ppm off, against the 1 ppm that the settling extractor accepts.
 The locked loop sits at a static offset of about -160 ps (FB early) at tt,
 set by buffer, PFD and pump charge injection, and the net charge from any
 other phase moves VTUNE through R at once. A preset from the charge drift
-alone converged too slowly. The preset is now found from two short runs,
-each fitting the charge per cycle against the FB minus REF time at the pins
-to find where the charge is zero. The pre-step frequency then reads within
-0.3 ppm.
+alone converged too slowly, and a fit within one run failed at slow_cold
+and fast_hot, where the phase hardly moves. The preset now comes from two
+short runs started 200 ps apart. The line through their charge per cycle
+against the FB minus REF time at the pins gives the phase of zero charge,
+and a third run refines it. In a run of the same deck at tt the pre-step
+frequency then reads within 0.4 ppm, and the lock bench starts locked at
+every corner.
 
 4.3 cpgain measurements lost between runs
 -----------------------------------------
