@@ -60,10 +60,22 @@ def header_vdd(text):
     return float(found[0])
 
 
+BLOCKS = ("guntra_pfd", "guntra_bias", "guntra_trim", "guntra_cp", "guntra_lf")
+
+
 def cells():
-    env = signoff_env()
+    """The configuration's netlist, then the schematics of the blocks it leaves out.
+
+    A configuration of one drawn block supplies that block alone, so the
+    blocks around it come from ip/. A block the netlist defines is never
+    taken from ip/, so a drawn block is always its extraction.
+    """
+    netlist = Path(signoff_env()["SIGNOFF_NETLIST"])
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
+    around = [ROOT / f"ip/{block}.spice" for block in BLOCKS if block not in defined]
     return "\n".join([
-        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {netlist}",
+        *(f".include {path}" for path in around),
         f".include {ROOT / 'ip/guntra.spice'}",
         f".include {ROOT / 'bench/vcodiv.spice'}",
     ])
