@@ -7,7 +7,7 @@ CONFIG  := signoff/guntra.toml
 JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 
-.PHONY: setup tables tables-check lock test signoff check clean
+.PHONY: setup tables tables-check gds lock crossings test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,12 @@ tables-check:
 	diff -r sizing build/sizing
 
 #-------------------------------------------------------------------------------
+# Layout of the pump, trim bank and bias
+#-------------------------------------------------------------------------------
+gds: setup
+	$(PYTHON) layout/guntra_layout.py build/gds
+
+#-------------------------------------------------------------------------------
 # Typical-corner lock
 #-------------------------------------------------------------------------------
 lock: setup
@@ -31,6 +37,12 @@ lock: setup
 	signoff sim $(CONFIG) lock --corner tt | tee build/lock_tt.txt
 	grep -q "settle_us" build/lock_tt.txt
 	$(PYTHON) tools/plot_lock.py $(LOCKRUN) doc/plots/lock_tt.png
+
+#-------------------------------------------------------------------------------
+# Crossings of the corner ranges, outside CI
+#-------------------------------------------------------------------------------
+crossings: setup gds
+	$(PYTHON) tools/crossings.py doc/crossings.rst
 
 #-------------------------------------------------------------------------------
 # Checks

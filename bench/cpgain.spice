@@ -16,6 +16,15 @@
 *------------------------------------------------------------------------------
 * Blocks, filter replica loading ATEST
 *------------------------------------------------------------------------------
+* Blocks around the one under test. signoff drops its own cells from these
+* includes, so a block that the configuration supplies, drawn or not, is
+* always the configuration's netlist.
+.include ip/guntra_pfd.spice
+.include ip/guntra_bias.spice
+.include ip/guntra_trim.spice
+.include ip/guntra_cp.spice
+.include ip/guntra_lf.spice
+
 xpfd   ref fb up upb dn dnb vdd 0                               guntra_pfd
 xbias  ibias vbn vbnc vbpc vdd 0                                guntra_bias
 xtrim  itrim vbn vbnc trim0 trim1 trim2 trim3 vdd 0             guntra_trim

@@ -30,6 +30,13 @@ vtest    test    0       0
 *------------------------------------------------------------------------------
 * Current path, OUT held by the sweep source
 *------------------------------------------------------------------------------
+* Blocks around the one under test. signoff drops its own cells from these
+* includes, so a block that the configuration supplies, drawn or not, is
+* always the configuration's netlist.
+.include ip/guntra_bias.spice
+.include ip/guntra_trim.spice
+.include ip/guntra_cp.spice
+
 xbias    ibias vbn vbnc vbpc vdd 0                              guntra_bias
 xtrim    itrim vbn vbnc trim0 trim1 trim2 trim3 vdd 0           guntra_trim
 xcp      itrim vbpc vbnc up upb dn dnb test out atr vdd 0      guntra_cp
