@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/guntra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 
@@ -50,8 +51,11 @@ crossings: setup gds
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+# every configuration runs, and any one that fails fails the target
+signoff: gds
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 check: setup tables-check test signoff
 	@echo "---- signoff/pending ----"

@@ -76,9 +76,4 @@ xdvbpc   VDD     VBPC    VDD     VDD  sky130_fd_pr__pfet_01v8 w=10     l=10    a
 xdvbnc   VSS     VBNC    VSS     VSS  sky130_fd_pr__nfet_01v8 w=10     l=10    ad=2.9    as=2.9    pd=20.58   ps=20.58   $ 0.8 pF to VSS
 xdvbn    VSS     VBN     VSS     VSS  sky130_fd_pr__nfet_01v8 w=10     l=10    ad=2.9    as=2.9    pd=20.58   ps=20.58   $ 0.8 pF to VSS
 
-* estimated wire loads, removed when drawn
-cwvbn    VBN     VSS     20f
-cwvbnc   VBNC    VSS     20f
-cwvbpc   VBPC    VSS     20f
-
 .ends guntra_bias

@@ -148,9 +148,4 @@ xu40     u40     VBN     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2      l=12    a
 xs40     c40     TRIM3   u40     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ switch, minimum size
 xc40     ITRIM   VBNC    c40     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.5   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ cascode, minimum W, gm/ID 20
 
-* estimated wire loads, removed when drawn
-cwitrim  ITRIM   VSS     20f
-cwvbn    VBN     VSS     30f
-cwvbnc   VBNC    VSS     30f
-
 .ends guntra_trim
