@@ -7,6 +7,7 @@
 * Supply, reference current and trim code 7
 *------------------------------------------------------------------------------
 .param uphold = 0
+.param outv = 0.8
 
 vdd      vdd     0       {vdd}
 ibias    vdd     ibias   10u
@@ -38,7 +39,7 @@ cdn      dn      0       5f
 cdnb     dnb     0       5f
 
 *------------------------------------------------------------------------------
-* Current path, OUT held at 0.8 V
+* Current path, OUT held at outv
 *------------------------------------------------------------------------------
 * Blocks around the one under test. signoff drops its own cells from these
 * includes, so a block that the configuration supplies, drawn or not, is
@@ -51,11 +52,11 @@ xbias    ibias vbn vbnc vbpc vdd 0                              guntra_bias
 xtrim    itrim vbn vbnc trim0 trim1 trim2 trim3 vdd 0           guntra_trim
 xcp      itrim vbpc vbnc up upb dn dnb test out atr vdd 0      guntra_cp
 
-vout     out     0       0.8
+vout     out     0       {outv}
 * stands in for the filter's R/8 replica
 ratr     atr     0       36k
 
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-18
 
 .control
 set num_threads=1
@@ -87,10 +88,18 @@ set plot = $curplot
 setplot $results
 let charge = {$plot}.qnet * 1e15
 let tail = {$plot}.qend * 1e12
+let tend = {$plot}.time[length({$plot}.time) - 1]
 
+let ok = 1
+if tend < 2.05u
+  echo "error: transient stopped at $&tend s, no figure printed"
+  let ok = 0
+end
 if icp < 2
   echo "error: static UP current near zero, no figure printed"
-else
+  let ok = 0
+end
+if ok > 0
   echo "icp_ua = $&icp"
   let charge_size = abs(charge)
   let leak_size = abs(leak)

@@ -6,8 +6,7 @@
 .subckt guntra_cp ITRIM VBPC VBNC UP UPB DN DNB TEST OUT ATR VDD VSS
 
 * The reference, the copy, the UP source and the DOWN sink all conduct all the
-* time, so the pump draws four times Icp (72 uW at tt, code 7). That is over
-* the 45 uW block budget and inside the 220 uW macro limit.
+* time, so the pump draws four and a quarter times Icp (77 uW at tt, code 7).
 
 *------------------------------------------------------------------------------
 * PMOS reference and copy
@@ -28,52 +27,73 @@ xnrc     ng      VBNC    nr      VSS  sky130_fd_pr__nfet_01v8 w=13.44  l=0.5   a
 *------------------------------------------------------------------------------
 * UP source and its output, dump and test cascodes
 *------------------------------------------------------------------------------
+* L 0.5 keeps node a within 2 mV as the output cascode's drain moves from the
+* dump's VSS to OUT. At L 0.25 the charge per pulse varied 2.7 fC with OUT.
 xpu      a       ITRIM   VDD     VDD  sky130_fd_pr__pfet_01v8 w=180    l=5     ad=52.2   as=52.2   pd=360.58  ps=360.58  $ gm/ID 15 at L 5: 900 um2 for 0.3% sigma
 xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xpud     VSS     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 
+* The output cascode's gate overlap would take 8 fC from OUT at each UP edge
+* and return it at the next. Half a cascode on OUT, gated by the dump gate,
+* which swings the other way between the same levels, gives it back at once.
+* Its gate stays within a threshold of OUT, so no channel forms under it.
+xpuk     OUT     gud     OUT     VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.5   ad=2.9    as=2.9    pd=20.58   ps=20.58   $ half of xpuo: both overlaps on OUT
+
 *------------------------------------------------------------------------------
 * DOWN sink, static cascode and steering switches
 *------------------------------------------------------------------------------
-* VBNC (0.92 V at slow_cold) lies where neither an NMOS nor a PMOS switch
-* conducts from a 1.62 V supply, so the DOWN cascode gate is never switched.
-* It holds k at the reference's drain voltage, and full-swing switches above
-* it steer the current to OUT or to the dump.
+* VBNC (0.92 V at slow_cold) lies where no switch conducts well from a 1.62 V
+* supply, so the DOWN cascode gate is never switched. It holds k at the
+* reference's drain voltage, and two switches above it steer the current to
+* OUT or to the dump.
 *
-* k2 steps from its dump level (vddf less a threshold) to OUT when DN rises,
-* and that charge on k2 is lost from the DOWN pulse. The two switch widths
-* set the step so that the loss follows the UP side's own loss over the
-* corners, which keeps UP minus DOWN within 2.9 fC per 2 ns pulse at 0.8 V.
+* The switch gates rise only to vgh, one switch Vgs above 0.38 V, so each
+* switch conducts in saturation and holds k2 at 0.38 V in either state
+* whatever OUT is. From VDD they were in triode, k2 stepped from its dump
+* level to OUT at every pulse, and the charge per pulse moved 10 fC over the
+* tuning range.
 xnd      k       ng      VSS     VSS  sky130_fd_pr__nfet_01v8 w=64     l=12    ad=18.56  as=18.56  pd=128.58  ps=128.58  $ 32 trim units: 768 um2 for 0.17% sigma
 xndc     k2      VBNC    k       VSS  sky130_fd_pr__nfet_01v8 w=13.44  l=0.5   ad=3.8976 as=3.8976 pd=27.46   ps=27.46   $ as xnrc
-xndo     OUT     gdo     k2      VSS  sky130_fd_pr__nfet_01v8 w=0.5    l=0.15  ad=0.145  as=0.145  pd=1.58    ps=1.58    $ W from a cp_charge sweep, sets the k2 step
-xndd     VDD     gdd     k2      VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ W from a cp_charge sweep, sets the dump level
+xndo     OUT     gdo     k2      VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.5   ad=0.58   as=0.58   pd=4.58    ps=4.58    $ saturated from OUT 0.45 V, L 0.5 against DIBL
+xndd     VDD     gdd     k2      VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.5   ad=0.58   as=0.58   pd=4.58    ps=4.58    $ as xndo
+
+*------------------------------------------------------------------------------
+* Switch gate rail
+*------------------------------------------------------------------------------
+* A quarter of Icp through a quarter-width replica switch into a poly
+* resistor. The drop is Icp times a res_high_po, which trim holds like Icp
+* times R, so k2 sits 0.38 V above VSS at every corner.
+xghp     vgh     ITRIM   VDD     VDD  sky130_fd_pr__pfet_01v8 w=45     l=5     ad=13.05  as=13.05  pd=90.58   ps=90.58   $ xpu over four
+xghs     vgh     vgh     ghm     VSS  sky130_fd_pr__nfet_01v8 w=0.5    l=0.5   ad=0.145  as=0.145  pd=1.58    ps=1.58    $ xndo over four, same density
+xghr     ghm     VSS     VSS          sky130_fd_pr__res_high_po_0p35 l=150                                             $ 140 kOhm, 0.38 V at Icp/4
+xcgh     vgh     VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30                                                         $ 1.8 pF: a switch edge dips vgh 5 mV
 
 *------------------------------------------------------------------------------
 * UP cascode gate drivers
 *------------------------------------------------------------------------------
 * VBPC lies below the PMOS threshold at every corner, so an NMOS passes it.
-* Each driver is an inverter whose low rail is VBPC.
-xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ pull-up, minimum L
-xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ to VBPC, minimum L
-xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ pull-up, minimum L
-xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ to VBPC, minimum L
+* Each driver is an inverter whose low rail is VBPC. Its pull-down is three
+* times its pull-up, so a cascode turns on before the other turns off and
+* node a never rises at the crossover.
+xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ slow release, make before break
+xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ turns xpuo on in 0.2 ns at slow_cold
+xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xguop
+xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ as xguon
 
 *------------------------------------------------------------------------------
 * DOWN switch drivers
 *------------------------------------------------------------------------------
-* The high levels of gdo and gdd set k2 in both states, so these drivers pull
-* up to vddf. From VDD itself, supply ripple moved k2 inside a pump pulse and
-* with it the charge the pulse took from OUT.
-xgop1    gop     DNB     vddf    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NOR, series pair at twice xguop
-xgop2    gdo     TEST    gop     VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NOR, series pair at twice xguop
-xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xguon
-xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xguon
-xgdp1    gdd     DN      vddf    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ NAND, minimum L
-xgdp2    gdd     testb   vddf    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ NAND, minimum L
-xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NAND, series pair at twice xguon
-xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NAND, series pair at twice xguon
+* NOR and NAND from vgh. Pull-ups several times the pull-downs make the DOWN
+* switches overlap at each crossover, so k2 stays put.
+xgop1    gop     DNB     vgh     VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
+xgop2    gdo     TEST    gop     VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
+xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ weak pull-down, make before break
+xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ as xgon1
+xgdp1    gdd     DN      vgh     VDD  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ NAND, 2 fF switch gate in 0.2 ns
+xgdp2    gdd     testb   vgh     VDD  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ as xgdp1
+xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
+xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
 
 *------------------------------------------------------------------------------
 * Test steering
@@ -90,23 +110,22 @@ xgtn     gut     TEST    VBPC    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  a
 *------------------------------------------------------------------------------
 * Decoupling
 *------------------------------------------------------------------------------
-xdvpn    vbpcn   VDD     sky130_fd_pr__cap_mim_m3_1   w=30 l=30  $ 1.8 pF: a gate's charge lifts vbpcn 35 mV at tt
+* A falling UP gate discharges into vbpcn, which lifts node a for the rest of
+* the pulse. With 1.8 pF here UP lost 3 fC a pulse; 9.8 pF over the mirrors
+* leaves 4 mV and about 1 fC.
+xdvpn    vbpcn   VDD     sky130_fd_pr__cap_mim_m3_1   w=70 l=70                                                         $ 9.8 pF
 
-* DOWN driver rail
-xrdf     VDD     vddf    VSS  sky130_fd_pr__res_high_po_0p35 l=20  $ about 21 kOhm, 38 ns with xcdf
-xcdf     vddf    VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30  $ 1.8 pF: 29 mV left of 100 mV ripple, a gdo edge droops it 13 mV
-
-* estimated wire loads, removed when drawn
-cwitrim  ITRIM   VSS     20f
+* estimated wire loads, removed when drawn; each node is shielded by its own rail
+cwitrim  ITRIM   VDD     20f
 cwng     ng      VSS     20f
-cwa      a       VSS     10f
+cwa      a       VDD     10f
 cwk      k       VSS     10f
 cwk2     k2      VSS     5f
 cwguo    guo     VSS     5f
 cwgud    gud     VSS     5f
 cwgdo    gdo     VSS     5f
 cwgdd    gdd     VSS     5f
-cwvbpcn  vbpcn   VSS     10f
-cwvddf   vddf    VSS     5f
+cwvbpcn  vbpcn   VDD     10f
+cwvgh    vgh     VSS     5f
 
 .ends guntra_cp
