@@ -34,11 +34,13 @@ xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   a
 xpud     VSS     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 
-* The output cascode's gate overlap would take 8 fC from OUT at each UP edge
-* and return it at the next. Half a cascode on OUT, gated by the dump gate,
-* which swings the other way between the same levels, gives it back at once.
-* Its gate stays within a threshold of OUT, so no channel forms under it.
-xpuk     OUT     gud     OUT     VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.5   ad=2.9    as=2.9    pd=20.58   ps=20.58   $ half of xpuo: both overlaps on OUT
+* The output cascode's gate overlap takes 8 fC from OUT as UP turns on and
+* returns it as UP turns off, 2.6 mV on C2 for the length of the reset pulse.
+* In lock the DOWN switch gate rises and falls with it, from VSS to vgh, a
+* swing within 3% of VDD less VBPC at every corner, so a capacitor from that
+* gate to OUT gives the charge back as it is taken. It couples OUT to a node
+* that rests at VSS, not to one that follows VDD.
+xcko     OUT     gdo     sky130_fd_pr__cap_mim_m3_1   w=1.2 l=1.2                                                       $ 3.6 fF with xndo's own overlap
 
 *------------------------------------------------------------------------------
 * DOWN sink, static cascode and steering switches
