@@ -117,17 +117,4 @@ xgtn     gut     TEST    VBPC    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  a
 * leaves 4 mV and about 1 fC.
 xdvpn    vbpcn   VDD     sky130_fd_pr__cap_mim_m3_1   w=70 l=70                                                         $ 9.8 pF
 
-* estimated wire loads, removed when drawn; each node is shielded by its own rail
-cwitrim  ITRIM   VDD     20f
-cwng     ng      VSS     20f
-cwa      a       VDD     10f
-cwk      k       VSS     10f
-cwk2     k2      VSS     5f
-cwguo    guo     VSS     5f
-cwgud    gud     VSS     5f
-cwgdo    gdo     VSS     5f
-cwgdd    gdd     VSS     5f
-cwvbpcn  vbpcn   VDD     10f
-cwvgh    vgh     VSS     5f
-
 .ends guntra_cp

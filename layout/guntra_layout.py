@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# guntra_layout.py  GDS of the trim bank and bias
+# guntra_layout.py  GDS of the charge pump, trim bank and bias
 # ------------------------------------------------------------------------------
 
 import sys
@@ -330,6 +330,7 @@ ROWS = {"guntra_trim": [TRIM_ROW], "guntra_bias": [BIAS_ROW]}
 MATCHED = {
     "guntra_trim": [("fixed", "trim0", "trim1", "trim2", "trim3")],
     "guntra_bias": [("reference", "vbpc")],
+    "guntra_cp":   [("pr", "pc", "pu"), ("nr", "nd")],
 }
 
 
@@ -339,6 +340,8 @@ def slots(row, y=0.0):
 
 
 def placement(block):
+    if block == "guntra_cp":
+        return placement_cp()
     return [slots(row) for row in ROWS[block]]
 
 
@@ -512,10 +515,731 @@ def guntra_bias():
     return cell
 
 
+# ------------------------------------------------------------------------------
+# guntra_cp: device sizes and terminals from the schematic
+# ------------------------------------------------------------------------------
+PUMP = Path(__file__).resolve().parent.parent / "ip/guntra_cp.spice"
+
+
+def schematic(path=PUMP):
+    """Terminals, model, w and l of each device in the pump's netlist."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0][0] not in "xX":
+            continue
+        model = next(index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__"))
+        values = dict(field.split("=") for field in fields[model + 1:])
+        devices[fields[0]] = {"nodes": fields[1:model], "model": fields[model],
+                              **{key: float(values[key]) for key in ("w", "l") if key in values}}
+    return devices
+
+
+DEVICES = schematic()
+
+
+def kind_of(device):
+    return "p" if "pfet" in DEVICES[device]["model"] else "n"
+
+
+def level(box):
+    """y centre of a box, or of a pair (y0, y1)."""
+    y0, y1 = (box[1], box[3]) if len(box) == 4 else box
+    return snap((y0 + y1) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Drawing a quarter turn
+# ------------------------------------------------------------------------------
+class Turned:
+    """Stands in for a cell and draws into it a quarter turn clockwise: a
+    local (x, y) lands at (x0 + y, y0 - x)."""
+
+    def __init__(self, cell, x0, y0):
+        self.cell, self.x0, self.y0 = cell, x0, y0
+
+    def box(self, box):
+        x0, y0, x1, y1 = box
+        return (snap(self.x0 + y0), snap(self.y0 - x1), snap(self.x0 + y1), snap(self.y0 - x0))
+
+    def add(self, *shapes):
+        for shape in shapes:
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            box = self.box((x0, y0, x1, y1))
+            self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=shape.layer, datatype=shape.datatype))
+
+
+def turned_mos(cell, x, top, width, lengths, kind, sides):
+    """MOS strip with its gates along x from x and its diffusion from top - width
+    to top; sides gives each gate's pad, "up" or "down". Boxes are the cell's."""
+    frame = Turned(cell, x, top)
+    pads = [("left" if side == "up" else "right", None, "y") for side in sides]
+    device = mos(frame, 0, 0, width, lengths, kind, pads=pads)
+    return {key: [frame.box(box) if box else None for box in value] if isinstance(value, list) else frame.box(value)
+            for key, value in device.items()}
+
+
+def gate_centres(x, lengths):
+    centres, left = [], x + END_REGION
+    for length in lengths:
+        centres.append(snap(left + length / 2))
+        left += length + INNER_REGION
+    return centres
+
+
+def strap(cell, li):
+    """mcons along an upright contact column's li and met1 over it that takes via1."""
+    x = middle(li)
+    contacts(cell, "mcon", (x - 0.085, li[1] + 0.06, x + 0.085, li[3] - 0.06), pitch=0.36)
+    return rect(cell, "met1", x - STUB / 2, li[1], x + STUB / 2, li[3])
+
+
+def pad_drop(cell, li, bus):
+    """mcon on a gate pad's li and a met1 stub from it to the bus at y = bus."""
+    x, y = middle(li), snap((li[1] + li[3]) / 2)
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "met1", x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
+    drop(cell, x, y, bus)
+
+
+def via1_flat(cell, x, y):
+    """via1 on a horizontal met1 strip 0.26 high, its landings long along x."""
+    rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for layer in ("met1", "met2"):
+        rect(cell, layer, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def wire(cell, layer, points, width):
+    """Manhattan wire through points."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(cell, layer, min(x0, x1) - width / 2, min(y0, y1) - width / 2,
+             max(x0, x1) + width / 2, max(y0, y1) + width / 2)
+
+
+# ------------------------------------------------------------------------------
+# Matched arrays: two rows of finger pairs that share a drain
+# ------------------------------------------------------------------------------
+# Pairs left to right. The second row is the first turned about the array's
+# centre, so that every device's centroid lies there. xghp fills out the
+# first UP row and a dummy pair the second.
+UP_ROWS      = [["pr", "pc", "pu", "pr", "pc", "pu", "ghp"],
+                ["pu", "pc", "pr", "pu", "pc", "pr", DUMMY]]
+DOWN_ROWS    = [["nr", "nd"], ["nd", "nr"]]
+UP_FINGERS   = 8            # fingers of each UP mirror device
+DOWN_FINGERS = 4
+GROUPS       = {"pr": "xpr", "pc": "xpc", "pu": "xpu", "ghp": "xghp", "nr": "xnr", "nd": "xnd"}
+ROW_GAP      = 1.75         # between the two rows of an array, with a tap
+RING_GAP     = 0.65         # diffusion to a tap across the gates, past their pads
+END_GAP      = 0.40         # the same at the row ends
+
+
+def finger_size(rows, fingers):
+    device = GROUPS[rows[0][0]]
+    return DEVICES[device]["w"] / fingers, DEVICES[device]["l"]
+
+
+def row_groups(pairs):
+    return [DUMMY] + [name for name in pairs for _ in (0, 1)] + [DUMMY]
+
+
+def row_nets(pairs, rail):
+    """Net of each contacted region: rail at every source and dummy."""
+    nets = [rail, rail]
+    for name in pairs:
+        nets += [DEVICES[GROUPS[name]]["nodes"][0] if name != DUMMY else rail, rail]
+    return nets + [rail]
+
+
+def array_rows(rows, fingers, x, bottom):
+    """(group, x, y) of each gate's centre."""
+    width, length = finger_size(rows, fingers)
+    placed = []
+    for index, pairs in enumerate(rows):
+        groups = row_groups(pairs)
+        y = snap(bottom + index * (width + ROW_GAP) + width / 2)
+        placed.append([(group, gx, y) for group, gx in zip(groups, gate_centres(x, [length] * len(groups)))])
+    return placed
+
+
+def array_box(rows, fingers, x, bottom):
+    """Diffusion extent of both rows."""
+    width, length = finger_size(rows, fingers)
+    gates = max(len(row_groups(pairs)) for pairs in rows)
+    right = x + 2 * END_REGION + gates * length + (gates - 1) * INNER_REGION
+    return (x, bottom, snap(right), snap(bottom + 2 * width + ROW_GAP))
+
+
+def matched_array(cell, rows, fingers, x, bottom, kind):
+    """Both rows with their straps. Matched gates are contacted on the outer
+    side of each row, on an li plate with met1 over it; dummies face a tap
+    between the rows, which keeps every finger within the latch-up distance
+    of a tap. Returns each row's straps by net, the two plates' met1 and the
+    ring's outer box."""
+    width, length = finger_size(rows, fingers)
+    rail = "VDD" if kind == "p" else "VSS"
+    for name in {name for pairs in rows for name in pairs} - {DUMMY}:
+        assert DEVICES[GROUPS[name]]["w"] == 2 * width * sum(pairs.count(name) for pairs in rows), name
+    extent = array_box(rows, fingers, x, bottom)
+    tap = "n" if kind == "p" else "p"
+    inner = grow(extent, END_GAP, RING_GAP)
+    middle_tap = (inner[0], bottom + width + RING_GAP, inner[2], bottom + width + ROW_GAP - RING_GAP)
+    tap_strip(cell, middle_tap, tap)
+    straps, plates = [], []
+    for index, pairs in enumerate(rows):
+        groups = row_groups(pairs)
+        top = bottom + width + index * (width + ROW_GAP)
+        outward, inward = ("down", "up") if index == 0 else ("up", "down")
+        device = turned_mos(cell, x, top, width, [length] * len(groups), kind,
+                            [inward if group == DUMMY else outward for group in groups])
+        found = {}
+        for li, net in zip(device["nodes"], row_nets(pairs, rail)):
+            found.setdefault(net, []).append(strap(cell, li))
+        straps.append(found)
+        pads = []
+        for group, li in zip(groups, device["pads"]):
+            if group == DUMMY:
+                edge = middle_tap[3] if index == 0 else middle_tap[1]
+                rect(cell, "li", li[0], min(li[1], edge), li[2], max(li[3], edge))
+            else:
+                pads.append(li)
+        plate = (min(li[0] for li in pads), pads[0][1], max(li[2] for li in pads), pads[0][3])
+        rect(cell, "li", *plate)
+        contacts(cell, "mcon", grow(plate, -0.06, 0), pitch=0.36)
+        centre = snap((plate[1] + plate[3]) / 2)
+        plates.append(rect(cell, "met1", plate[0], centre - 0.13, plate[2], centre + 0.13))
+    outer = tap_ring(cell, inner, kind=tap)
+    return straps, plates, outer
+
+
+def array_buses(cell, straps, row_top, width, buses, spans):
+    """met2 buses over a row at their offsets from its bottom, with a via1
+    on every strap of the bus's net; spans gives each bus's x extent."""
+    found = {}
+    for net, offset in buses:
+        y = snap(row_top - width + offset)
+        x0, x1 = spans(net, offset)
+        if net not in ("VDD", "VSS") and straps.get(net):
+            x0 = max(x0, min(metal[0] for metal in straps[net]) - 0.2)
+        rect(cell, "met2", x0, y - BUS / 2, x1, y + BUS / 2)
+        for metal in straps.get(net, []):
+            via(cell, middle(metal), y, "met1", "met2")
+        found.setdefault(net, []).append(y)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Logic bands: strips either side of a channel of met2 tracks
+# ------------------------------------------------------------------------------
+# Strips left to right, each below (0) or above (1) its band's channel, with
+# its regions bottom to top (None for the node between two series gates,
+# which needs no contact) and the device of each gate. The drivers of the
+# steering gates come last, next to the cascodes and switches they drive.
+UP_LOGIC = [
+    (0, ["testb", "VSS"], ["xtbn"]), (1, ["testb", "VDD"], ["xtbp"]),
+    (0, ["gut", "VBPC"], ["xgtn"]), (0, ["vbpcn", "VBPC"], ["xvpn"]), (1, ["vbpcn", "VDD", "gut"], ["xvpp", "xgtp"]),
+    (0, ["guo", "vbpcn", "gud"], ["xguon", "xgudn"]), (1, ["guo", "VDD", "gud"], ["xguop", "xgudp"]),
+]
+DOWN_LOGIC = [
+    (0, ["gdd", "vgh", "gdd"], ["xgdp1", "xgdp2"]), (1, ["gdd", None, "VSS"], ["xgdn1", "xgdn2"]),
+    (0, ["vgh", None, "gdo"], ["xgop1", "xgop2"]), (1, ["gdo", "VSS", "gdo"], ["xgon1", "xgon2"]),
+]
+# tracks top to bottom; the UP band's own nets lie over the n-well
+UP_TRACKS   = ["guo", "gud", "gut", "vbpcn", "VBPC", "UP", "UPB", "TEST", "testb"]
+DOWN_TRACKS = ["TEST", "testb", "DN", "DNB", "gdo", "gdd", "VBNC", "vgh", "VDD"]
+TRACK_PITCH = 0.80
+TRACK_W     = 0.30
+PAD_PITCH   = 0.48          # gate pitch that keeps pads on one side apart
+LOGIC_PAD_GAP = 0.30        # strip diffusion to its gates' poly contacts
+COLUMN      = 0.40          # met1 column pitch beside a strip
+STRIP_GAP   = 0.50          # channel edge to the strips either side
+
+
+def logic_pad(cell, x, gate):
+    """Poly contact left of a strip at x, far enough out that its li clears
+    the li of the nodes either side of a short gate."""
+    centre = level(gate)
+    cut = (x - LOGIC_PAD_GAP - CONTACT, centre - CONTACT / 2, x - LOGIC_PAD_GAP, centre + CONTACT / 2)
+    rect(cell, "poly", cut[0] - 0.08, cut[1] - 0.05, x - 0.11, cut[3] + 0.05)
+    return poly_contact(cell, cut, "x")
+
+
+def strip_regions(nets, gates):
+    """End regions, then inner ones long enough for the gate pitch; a node
+    between series gates (None) takes no contact."""
+    regions = [(END_REGION, True)]
+    for net, gate in zip(nets[1:-1], gates):
+        shortest = 0.21 if net is None else INNER_REGION
+        regions.append((snap(max(shortest, PAD_PITCH - DEVICES[gate]["l"])), net is not None))
+    return regions + [(END_REGION, True)]
+
+
+def strip_height(nets, gates):
+    return sum(length for length, _ in strip_regions(nets, gates)) + sum(DEVICES[gate]["l"] for gate in gates)
+
+
+def gate_nets(nets, gates):
+    """Each gate's net from the schematic, checking the strip's regions."""
+    found = []
+    for index, gate in enumerate(gates):
+        drain, net, source = DEVICES[gate]["nodes"][:3]
+        ends = {nets[index], nets[index + 1]} - {None}
+        assert ends <= {drain, source}, (gate, ends)
+        found.append(net)
+    return found
+
+
+def band_heights(logic, tracks):
+    lower = max(strip_height(nets, gates) for row, nets, gates in logic if row == 0)
+    upper = max(strip_height(nets, gates) for row, nets, gates in logic if row == 1)
+    return lower, upper, lower + 2 * STRIP_GAP + len(tracks) * TRACK_PITCH + upper
+
+
+def strip_nets(nets, gates):
+    """Nets of a strip's left (gate) and right (node) columns."""
+    return (list(dict.fromkeys(gate_nets(nets, gates))),
+            list(dict.fromkeys(net for net in nets if net is not None)))
+
+
+def band_width(logic):
+    width = 0.0
+    for _, nets, gates in logic:
+        left, right = strip_nets(nets, gates)
+        width += COLUMN * (len(left) + len(right) - 2) + 1.3 + DEVICES[gates[0]]["w"] + 0.15 + 0.6
+    return snap(width)
+
+
+def logic_band(cell, x, bottom, logic, tracks, rails):
+    """Strips from x, each below or above the channel. A node's met1 column
+    runs to its net's track, or to rails[net] (a y) for a supply. Returns
+    the track centres, the columns that reach each track, and the band's
+    right end."""
+    lower, upper, height = band_heights(logic, tracks)
+    channel = bottom + lower + STRIP_GAP
+    centres = {net: snap(channel + (len(tracks) - 0.5 - index) * TRACK_PITCH) for index, net in enumerate(tracks)}
+    reach, left = {net: [] for net in tracks}, x
+    for row, nets, gates in logic:
+        # gate pads on the left under one npc, nodes on the right
+        gates_on = gate_nets(nets, gates)
+        left_nets, right_nets = strip_nets(nets, gates)
+        diff_x = snap(left + 0.15 + COLUMN * (len(left_nets) - 1) + 0.65)
+        width = DEVICES[gates[0]]["w"]
+        y = bottom + lower - strip_height(nets, gates) if row == 0 else bottom + height - upper
+        device = mos(cell, diff_x, snap(y), width, [DEVICES[gate]["l"] for gate in gates], kind_of(gates[0]),
+                     regions=strip_regions(nets, gates), pads=[None] * len(gates))
+        device["pads"] = [logic_pad(cell, diff_x, gate) for gate in device["gates"]]
+        cut_x = diff_x - LOGIC_PAD_GAP
+        rect(cell, "npc", cut_x - CONTACT - 0.1, device["pads"][0][1] - 0.1, cut_x + 0.1, device["pads"][-1][3] + 0.1)
+        columns = {net: snap(diff_x - 0.65 - COLUMN * index) for index, net in enumerate(left_nets)}
+        columns.update({net: snap(diff_x + width + 0.65 + COLUMN * index) for index, net in enumerate(right_nets)})
+        for pad, net in zip(device["pads"], gates_on):
+            land(cell, pad, columns[net], net, centres, rails, reach)
+        for li, net in zip(device["nodes"], nets):
+            if net is not None:
+                land(cell, li, columns[net], net, centres, rails, reach)
+        left = max(columns.values()) + 0.6
+    return centres, reach, left
+
+
+def land(cell, li, column, net, centres, rails, reach):
+    y = landing(cell, li, column)
+    if net in rails:
+        rect(cell, "met1", column - STUB / 2, min(y, rails[net]), column + STUB / 2, max(y, rails[net]))
+    else:
+        drop(cell, column, y, centres[net])
+        reach.setdefault(net, []).append(column)
+
+
+def draw_tracks(cell, centres, reach):
+    for net, y in centres.items():
+        if reach[net]:
+            rect(cell, "met2", min(reach[net]) - 0.2, y - TRACK_W / 2, max(reach[net]) + 0.2, y + TRACK_W / 2)
+
+
+# ------------------------------------------------------------------------------
+# guntra_cp floorplan
+# ------------------------------------------------------------------------------
+# Bottom to top: the DOWN array in its p-tap ring, the switch-rail resistor,
+# the DOWN logic, the UP logic and the UP array in its n-tap ring. Cascodes,
+# switches and ports are at the right, where OUT comes down outside the
+# n-well and the MIMs.
+ARRAY_X         = 1.50
+DOWN_BOTTOM     = 1.70
+RESISTOR_UNITS  = 3         # series units of xghr, merged again by LVS
+RESISTOR_X      = 4.00
+UNIT_PITCH      = 2.20
+RISER_PITCH     = 0.50
+# met2 buses over each row, as offsets from the row's bottom
+UP_BUSES = [
+    [("VDD", 1.0), ("a", 3.0), ("pc", 5.0), ("VDD", 7.0), ("pr", 9.0), ("VDD", 11.0), ("vgh", 13.0),
+     ("VDD", 15.0), ("VDD", 18.5), ("VDD", 21.5)],
+    [("VDD", 1.0), ("a", 3.5), ("VDD", 5.5), ("pc", 7.5), ("VDD", 9.5), ("pr", 11.5), ("VDD", 13.5),
+     ("VDD", 17.0), ("VDD", 20.5)],
+]
+DOWN_BUSES = [
+    [("VSS", 1.5), ("k", 4.0), ("VSS", 6.5), ("nr", 9.0), ("VSS", 11.5), ("VSS", 14.5)],
+    [("VSS", 1.5), ("VSS", 4.5), ("VSS", 7.5), ("nr", 10.0), ("VSS", 11.4), ("k", 12.8), ("VSS", 14.5)],
+]
+# risers right of the UP ring, left to right
+RISERS = ["a", "pc", "pr", "ITRIM", "vgh", "VBPC", "ng", "VDD"]
+
+
+def pump_plan():
+    """Lower left corners and levels of the blocks, from the sizes."""
+    plan = {"down": (ARRAY_X, DOWN_BOTTOM)}
+    down = array_box(DOWN_ROWS, DOWN_FINGERS, ARRAY_X, DOWN_BOTTOM)
+    plan["down_ring"] = grow(down, END_GAP + TAP_WIDTH, RING_GAP + TAP_WIDTH)
+    plan["resistor"] = snap(plan["down_ring"][3] + 1.4 + RESISTOR_WIDTH / 2)
+    plan["down_tap"] = snap(plan["resistor"] + (RESISTOR_UNITS - 1) * UNIT_PITCH + 1.3)
+    plan["down_band"] = snap(plan["down_tap"] + TAP_WIDTH + TAP_GAP)
+    plan["shared_tap"] = snap(plan["down_band"] + band_heights(DOWN_LOGIC, DOWN_TRACKS)[2] + TAP_GAP)
+    plan["up_band"] = snap(plan["shared_tap"] + TAP_WIDTH + TAP_GAP)
+    up_ring = snap(plan["up_band"] + band_heights(UP_LOGIC, UP_TRACKS)[2] + TAP_GAP)
+    plan["up"] = (ARRAY_X, snap(up_ring + TAP_WIDTH + RING_GAP))
+    return plan
+
+
+def placement_cp():
+    plan = pump_plan()
+    return array_rows(DOWN_ROWS, DOWN_FINGERS, *plan["down"]) + array_rows(UP_ROWS, UP_FINGERS, *plan["up"])
+
+
+def cascode(cell, x, top, regions, gates, side):
+    """Turned strip of cascode fingers with straps; returns the straps by net
+    and the gate pads' li."""
+    width = DEVICES[gates[0]]["w"] / gates.count(gates[0])
+    for gate in set(gates):
+        assert DEVICES[gate]["w"] == width * gates.count(gate), gate
+    device = turned_mos(cell, x, top, width, [DEVICES[gate]["l"] for gate in gates], kind_of(gates[0]),
+                        [side] * len(gates))
+    straps = {}
+    for li, net in zip(device["nodes"], regions):
+        straps.setdefault(net, []).append(strap(cell, li))
+    gate_nets(regions, gates)
+    return straps, list(zip(device["pads"], [DEVICES[gate]["nodes"][1] for gate in gates])), device
+
+
+def gate_bus(cell, plate, right):
+    """met2 along a gate plate's met1, with a via1 every 10 um, to x = right."""
+    y = level((plate[1], plate[3]))
+    rect(cell, "met2", plate[0], y - 0.13, right, y + 0.13)
+    for x in range(int(plate[0]) + 1, int(plate[2]), 10):
+        via1_flat(cell, x + 0.5, y)
+
+
+def bus(cell, y, x0, x1, width=BUS):
+    return rect(cell, "met2", x0, y - width / 2, x1, y + width / 2)
+
+
+def tie(cell, metal, y):
+    """via1 from an upright met1 strap onto a bus at y."""
+    via(cell, middle(metal), y, "met1", "met2")
+
+
+def riser(cell, x, y0, y1, stops):
+    """met1 column from y0 to y1 with a via1 at each y in stops."""
+    rect(cell, "met1", x - STUB / 2, min(y0, y1) - 0.16, x + STUB / 2, max(y0, y1) + 0.16)
+    for y in stops:
+        via(cell, x, y, "met1", "met2")
+
+
+def plate_drop(cell, start, end):
+    """met4 straight from a top plate at start to end, then via3, a met3
+    island and via2 down to met2 there."""
+    wire(cell, "met4", [start, end], 0.8)
+    via(cell, *end, "met2", "met4", columns=2, rows=2)
+
+
+def guntra_cp():
+    cell = gdstk.Cell("guntra_cp")
+    plan = pump_plan()
+
+    # DOWN array
+    n_width = finger_size(DOWN_ROWS, DOWN_FINGERS)[0]
+    down = array_box(DOWN_ROWS, DOWN_FINGERS, *plan["down"])
+    n_straps, ng_plates, down_ring = matched_array(cell, DOWN_ROWS, DOWN_FINGERS, *plan["down"], "n")
+    n_tops = [plan["down"][1] + n_width, down[3]]
+
+    # UP array
+    p_width = finger_size(UP_ROWS, UP_FINGERS)[0]
+    up = array_box(UP_ROWS, UP_FINGERS, *plan["up"])
+    p_straps, itrim_plates, up_ring = matched_array(cell, UP_ROWS, UP_FINGERS, *plan["up"], "p")
+    p_tops = [plan["up"][1] + p_width, up[3]]
+    risers = {net: snap(up_ring[2] + 0.6 + RISER_PITCH * index) for index, net in enumerate(RISERS)}
+
+    # UP cascodes right of the risers
+    column = snap(risers[RISERS[-1]] + 0.9)
+    row1, row2 = plan["up"][1], plan["up"][1] + p_width + ROW_GAP
+    up_straps, up_pads, up_device = cascode(
+        cell, column, row1 + 10.0, ["a", "ATR", "a", "VSS", "a", "OUT", "a"],
+        ["xput", "xput", "xpud", "xpud", "xpuo", "xpuo"], "down")
+    up_right = up_device["diff"][2]
+    prc_straps, prc_pads, prc_device = cascode(cell, column, row2 + 16.0, ["ITRIM", "pr", "ITRIM"],
+                                               ["xprc", "xprc"], "down")
+    pcc_x = snap(prc_device["diff"][2] + 0.7)
+    pcc_straps, pcc_pads, pcc_device = cascode(cell, pcc_x, row2 + 16.0, ["ng", "pc", "ng"],
+                                               ["xpcc", "xpcc"], "down")
+    edge = snap(up_right + 2.4)
+    out_x, vss_x = snap(up_right + 1.0), snap(up_right + 1.6)
+
+    # Buses over the UP rows and their risers
+    reach = {"a": up_right, "pc": middle(pcc_device["diff"]), "pr": middle(prc_device["diff"])}
+    stops = {net: [] for net in RISERS}
+    vdd_buses, vss_buses = [], []
+    for index, (straps, offsets) in enumerate(zip(p_straps, UP_BUSES)):
+        def span(net, offset, index=index):
+            if net == "VDD":
+                return (up_ring[0], up_ring[2])
+            if net == "vgh" or index == 0 and net in ("pc", "pr"):
+                return (up[0], risers[net] + 0.2)
+            return (up[0], reach.get(net, risers[net]) + 0.2)
+        found = array_buses(cell, straps, p_tops[index], p_width, offsets, span)
+        vdd_buses += found["VDD"]
+        for y in found["VDD"]:
+            for side in (up_ring[0] + TAP_WIDTH / 2, up_ring[2] - TAP_WIDTH / 2):
+                via(cell, side, y, "met1", "met2")
+        for net in ("a", "pc", "pr", "vgh"):
+            stops[net] += found.get(net, [])
+        for net, metals in list(up_straps.items()) + list(prc_straps.items()) + list(pcc_straps.items()):
+            for y in found.get(net, []) if net in reach else []:
+                for metal in metals:
+                    if metal[1] < y < metal[3]:
+                        tie(cell, metal, y)
+    vdd_top = found["VDD"][-1]
+
+    # ITRIM along both gate plates, out to the edge
+    for plate in itrim_plates:
+        gate_bus(cell, plate, edge if plate is itrim_plates[-1] else risers["ITRIM"] + 0.2)
+        stops["ITRIM"].append(level((plate[1], plate[3])))
+    itrim_port = stops["ITRIM"][-1]
+
+    # Cascode buses and gate stubs
+    local = {"OUT": row1 + 1.0, "VSS": row1 + 5.0, "ATR": row1 + 7.0}
+    ends = {"OUT": out_x + 0.2, "VSS": vss_x + 0.2, "ATR": edge}
+    for net, y in local.items():
+        bus(cell, y, min(m[0] for m in up_straps[net]) - 0.2, ends[net])
+        for metal in up_straps[net]:
+            tie(cell, metal, y)
+    prc_local = {"ITRIM": row2 + 9.5, "ng": row2 + 13.5, "VBPC": row2 + 4.5}
+    for net, straps in (("ITRIM", prc_straps["ITRIM"]), ("ng", pcc_straps["ng"])):
+        y = prc_local[net]
+        bus(cell, y, risers[net] - 0.2, max(m[2] for m in straps) + 0.2)
+        for metal in straps:
+            tie(cell, metal, y)
+        stops[net].append(y)
+    for li, net in prc_pads + pcc_pads:
+        pad_drop(cell, li, prc_local["VBPC"])
+    bus(cell, prc_local["VBPC"], risers["VBPC"] - 0.2, max(li[2] for li, _ in pcc_pads) + 0.2, TRACK_W)
+    stops["VBPC"].append(prc_local["VBPC"])
+
+    # Logic bands
+    shared = snap(plan["shared_tap"] + TAP_WIDTH / 2)
+    up_rails = {"VDD": snap(up_ring[1] + TAP_WIDTH / 2), "VSS": shared}
+    up_x, down_x = (snap(up_ring[2] - band_width(logic)) for logic in (UP_LOGIC, DOWN_LOGIC))
+    up_tracks, up_reach, up_end = logic_band(cell, up_x, plan["up_band"], UP_LOGIC, UP_TRACKS, up_rails)
+    down_tracks, down_reach, down_end = logic_band(cell, down_x, plan["down_band"], DOWN_LOGIC, DOWN_TRACKS,
+                                                   {"VSS": shared})
+    for li, net in up_pads:
+        pad_drop(cell, li, up_tracks[net])
+        up_reach[net].append(middle(li))
+
+    # Band taps and the links left of the bands: the DOWN n-tap to its VDD
+    # track, the shared p-tap to the DOWN ring, TEST and testb across
+    links = dict(zip(["VDD", "VSS", "TEST", "testb"], [snap(min(up_x, down_x) - 0.3 - 0.5 * i) for i in range(4)]))
+    down_tap = (links["VDD"] - 0.13, plan["down_tap"], down_end, plan["down_tap"] + TAP_WIDTH)
+    tap_strip(cell, down_tap, kind="n")
+    tap_strip(cell, (links["VSS"] - 0.13, plan["shared_tap"], up_end, plan["shared_tap"] + TAP_WIDTH))
+    drop(cell, links["VDD"], level((down_tap[1], down_tap[3])), down_tracks["VDD"])
+    down_reach["VDD"].append(links["VDD"])
+    rect(cell, "met1", links["VSS"] - STUB / 2, down_ring[3] - TAP_WIDTH, links["VSS"] + STUB / 2, shared)
+    for net in ("TEST", "testb"):
+        riser(cell, links[net], up_tracks[net], down_tracks[net], [up_tracks[net], down_tracks[net]])
+        up_reach[net].append(links[net])
+        down_reach[net].append(links[net])
+
+    # Risers that end in the bands
+    stops["VBPC"].append(up_tracks["VBPC"])
+    up_reach["VBPC"] += [risers["VBPC"], edge - 0.2]
+    stops["vgh"].append(down_tracks["vgh"])
+    down_reach["vgh"].append(risers["vgh"])
+    stops["VDD"] += [vdd_top, down_tracks["VDD"]]
+    down_reach["VDD"].append(risers["VDD"])
+    for net in ("UP", "UPB", "TEST"):
+        up_reach[net].append(edge - 0.2)
+    for net in ("DN", "DNB", "VBNC"):
+        down_reach[net].append(edge - 0.2)
+
+    # DOWN buses, risers and cascodes
+    n_risers = {"k": snap(down_ring[2] + 0.6), "nr": snap(down_ring[2] + 1.1)}
+    n_top = n_tops[1]
+    nrc_straps, nrc_pads, nrc_device = cascode(cell, snap(n_risers["nr"] + 0.8), n_top, ["ng", "nr", "ng"],
+                                               ["xnrc", "xnrc"], "up")
+    ndc_straps, ndc_pads, ndc_device = cascode(cell, column, n_top, ["k", "k2", "k"], ["xndc", "xndc"], "up")
+    switch_x = snap(ndc_device["diff"][2] + 0.7)
+    sw_straps, sw_pads, sw_device = cascode(cell, switch_x, n_top, ["VDD", "k2", "OUT"], ["xndd", "xndo"], "up")
+    n_reach = {"k": ndc_device["diff"][2], "nr": middle(nrc_device["diff"])}
+    n_stops = {"k": [], "nr": []}
+    for index, (straps, offsets) in enumerate(zip(n_straps, DOWN_BUSES)):
+        def span(net, offset, index=index):
+            if net == "VSS":
+                return (down_ring[0], vss_x + 0.2 if (index, offset) == (1, DOWN_BUSES[1][0][1]) else down_ring[2])
+            return (down[0], (n_reach[net] if index == 1 else n_risers[net]) + 0.2)
+        found = array_buses(cell, straps, n_tops[index], n_width, offsets, span)
+        vss_buses += found["VSS"]
+        for y in found["VSS"]:
+            for side in (down_ring[0] + TAP_WIDTH / 2, down_ring[2] - TAP_WIDTH / 2):
+                via(cell, side, y, "met1", "met2")
+        for net in n_stops:
+            n_stops[net] += found[net]
+        if index == 1:
+            for net, metals in (("k", ndc_straps["k"]), ("nr", nrc_straps["nr"])):
+                for y in found[net]:
+                    for metal in metals:
+                        tie(cell, metal, y)
+            vss_low = found["VSS"][0]
+    for net, x in n_risers.items():
+        riser(cell, x, min(n_stops[net]), max(n_stops[net]), n_stops[net])
+
+    # ng plates and xnrc to the riser from xpcc
+    for plate in ng_plates:
+        gate_bus(cell, plate, risers["ng"] + 0.2)
+        stops["ng"].append(level((plate[1], plate[3])))
+    ng_local = snap(n_top - 1.5)
+    bus(cell, ng_local, nrc_device["diff"][0] - 0.2, risers["ng"] + 0.2)
+    for metal in nrc_straps["ng"]:
+        tie(cell, metal, ng_local)
+    stops["ng"].append(ng_local)
+
+    # k2, OUT and VDD of the switches
+    k2_y = snap(n_top - 1.0)
+    bus(cell, k2_y, middle(ndc_straps["k2"][0]) - 0.2, middle(sw_straps["k2"][0]) + 0.2, TRACK_W)
+    tie(cell, ndc_straps["k2"][0], k2_y)
+    tie(cell, sw_straps["k2"][0], k2_y)
+    out_low = snap(n_top - 0.5)
+    rect(cell, "met1", sw_straps["OUT"][0][0], out_low - 0.15, out_x + STUB / 2, out_low + 0.15)
+    # The dump switch's drain steps left off its strap before it rises, clear
+    # of the gate stubs.
+    vdd_strap = sw_straps["VDD"][0]
+    vdd_x = snap(vdd_strap[0] - 0.45)
+    rect(cell, "met1", vdd_x - STUB / 2, vdd_strap[3] - 0.26, vdd_strap[2], vdd_strap[3])
+    drop(cell, vdd_x, vdd_strap[3] - 0.13, down_tracks["VDD"])
+    down_reach["VDD"].append(vdd_x)
+
+    # p-tap under the DOWN cascode and switches
+    tap = tap_strip(cell, (ndc_device["diff"][0], ndc_device["diff"][1] - TAP_GAP - TAP_WIDTH,
+                           sw_device["diff"][2], ndc_device["diff"][1] - TAP_GAP))
+    rect(cell, "met1", tap[2] - STUB, vss_low - 0.16, tap[2], tap[3])
+    via(cell, tap[2] - STUB / 2, vss_low, "met1", "met2")
+    # Both cascodes' VBNC stubs meet on a bus just above them, which rises
+    # once, right of the DOWN band's n-tap that the stubs would cross.
+    vbnc_y = snap(n_top + 0.95)
+    for li, net in nrc_pads + ndc_pads:
+        pad_drop(cell, li, vbnc_y)
+    bus(cell, vbnc_y, nrc_pads[0][0][0], ndc_pads[-1][0][2], TRACK_W)
+    riser(cell, middle(ndc_pads[-1][0]), vbnc_y, down_tracks["VBNC"], [down_tracks["VBNC"]])
+    down_reach["VBNC"].append(middle(ndc_pads[-1][0]))
+    for li, net in sw_pads:
+        pad_drop(cell, li, down_tracks[net])
+        down_reach[net].append(middle(li))
+
+    # xcko's bottom plate drops onto the gdo stub, and its top plate reaches
+    # over to OUT's column.
+    ko_bottom, ko_plate = mim(cell, snap(out_x - 3.0), snap(n_top + 1.2), DEVICES["xcko"]["w"], DEVICES["xcko"]["l"])
+    gdo_x = middle(sw_pads[1][0])
+    rect(cell, "met3", gdo_x - 0.4, n_top + 0.3, ko_bottom[2], ko_bottom[3])
+    via(cell, gdo_x, snap(n_top + 0.65), "met1", "met3")
+    wire(cell, "met4", [(middle(ko_plate), level(ko_plate)), (out_x, level(ko_plate))], 0.5)
+    via(cell, out_x, level(ko_plate), "met1", "met4")
+
+    # Switch-rail resistor and its replica switch
+    length = DEVICES["xghr"]["l"] / RESISTOR_UNITS
+    heads = []
+    for unit in range(RESISTOR_UNITS):
+        top = snap(plan["resistor"] + unit * UNIT_PITCH + RESISTOR_WIDTH / 2)
+        frame = Turned(cell, RESISTOR_X, top)
+        heads.append([frame.box(head) for head in resistor(frame, 0, 0, length)])
+    # Units in series up the stack, joined at alternate ends: VSS at the
+    # right of the lowest, ghm at the free end of the highest.
+    for unit in range(RESISTOR_UNITS - 1):
+        end = unit % 2
+        rect(cell, "met1", heads[unit][end][0], heads[unit][end][1], heads[unit][end][2], heads[unit + 1][end][3])
+    first = heads[0][1]
+    rect(cell, "met1", first[0], down_ring[3] - TAP_WIDTH, first[2], first[3])
+    ghm = heads[-1][(RESISTOR_UNITS - 1) % 2]
+    ghs_x = snap(ghm[0] - 1.6 - DEVICES["xghs"]["w"])
+    ghs = mos(cell, ghs_x, snap(level(ghm) - END_REGION / 2), DEVICES["xghs"]["w"],
+              [DEVICES["xghs"]["l"]], "n", pads=[("left", None, "x")])
+    gate_nets(["ghm", "vgh"], ["xghs"])
+    source = ghs["nodes"][0]
+    rect(cell, "li", source[0], source[1], ghm[0] + 0.3, source[3])
+    vgh_column = snap(ghs_x + DEVICES["xghs"]["w"] + 0.6)
+    for li in (ghs["nodes"][1], ghs["pads"][0]):
+        drop(cell, vgh_column, landing(cell, li, vgh_column), down_tracks["vgh"])
+    down_reach["vgh"].append(vgh_column)
+
+    # MIM decoupling over the mirrors
+    # The vbpcn plate starts over the n-well and the vgh plate over the DOWN
+    # array. Each bottom plate reaches right over its rail's buses for its via2s.
+    well_bottom = level((up_tracks["VBPC"], up_tracks["UP"]))
+    bottom_plate, plate = mim(cell, ARRAY_X + 0.5, snap(well_bottom + 0.55), DEVICES["xdvpn"]["w"], DEVICES["xdvpn"]["l"])
+    rect(cell, "met3", bottom_plate[2] - 1.0, row1, bottom_plate[2] + 3.0, bottom_plate[3])
+    for y in vdd_buses:
+        via(cell, bottom_plate[2] + 1.5, y, "met2", "met3", columns=3)
+    stack_x = snap(bottom_plate[2] + 1.6)
+    plate_drop(cell, (plate[2] - 1.0, up_tracks["vbpcn"]), (stack_x, up_tracks["vbpcn"]))
+    up_reach["vbpcn"].append(stack_x)
+
+    gh_bottom, gh_plate = mim(cell, ARRAY_X + 2.0, plan["down"][1] + 2.0, DEVICES["xcgh"]["w"], DEVICES["xcgh"]["l"])
+    rect(cell, "met3", gh_bottom[2] - 1.0, gh_bottom[1], gh_bottom[2] + 3.0, gh_bottom[3])
+    for y in vss_buses:
+        if gh_bottom[1] + 0.5 < y < gh_bottom[3] - 0.5:
+            via(cell, gh_bottom[2] + 1.5, y, "met2", "met3", columns=3)
+    gh_x = snap(gh_plate[2] - 2.0)
+    plate_drop(cell, (gh_x, gh_plate[3] - 1.0), (gh_x, down_tracks["vgh"]))
+    down_reach["vgh"].append(gh_x)
+
+    # Risers, OUT and VSS columns, tracks
+    for net, x in risers.items():
+        riser(cell, x, min(stops[net]), max(stops[net]), stops[net])
+    rect(cell, "met1", out_x - STUB / 2, out_low - 0.15, out_x + STUB / 2, local["OUT"] + 0.16)
+    via(cell, out_x, local["OUT"], "met1", "met2")
+    rect(cell, "met1", vss_x - STUB / 2, vss_low - 0.16, vss_x + STUB / 2, local["VSS"] + 0.16)
+    for y in (local["VSS"], vss_low):
+        via(cell, vss_x, y, "met1", "met2")
+    draw_tracks(cell, up_tracks, up_reach)
+    draw_tracks(cell, down_tracks, down_reach)
+
+    # Wells
+    # The UP well runs on under the whole MIM, so that its top plate has VDD
+    # below it.
+    rect(cell, "nwell", up_ring[0] - 0.18, well_bottom, snap(up_right + 0.3), max(up_ring[3] + 0.18, bottom_plate[3] + 1.0))
+    rect(cell, "nwell", down_tap[0] - 0.18, down_tap[1] - 0.18, down_tap[2] + 0.18,
+         level((down_tracks["vgh"], down_tracks["VBNC"])))
+
+    # Ports on the right edge
+    ports = {"ITRIM": itrim_port, "ATR": local["ATR"], "VBPC": up_tracks["VBPC"], "UP": up_tracks["UP"],
+             "UPB": up_tracks["UPB"], "TEST": up_tracks["TEST"], "DN": down_tracks["DN"],
+             "DNB": down_tracks["DNB"], "VBNC": down_tracks["VBNC"]}
+    vdd_port = snap(p_tops[1] - p_width + 20.5)
+    bus(cell, vdd_port, up_ring[2] - 0.3, edge)
+    via(cell, up_ring[2] - TAP_WIDTH / 2, vdd_port, "met1", "met2")
+    ports["VDD"] = vdd_port
+    out_port = snap((down_tracks["VDD"] + n_top) / 2 - 0.8)
+    bus(cell, out_port, out_x - 0.2, edge)
+    via(cell, out_x, out_port, "met1", "met2")
+    ports["OUT"] = out_port
+    vss_port = snap(out_port - 1.2)
+    bus(cell, vss_port, vss_x - 0.2, edge)
+    via(cell, vss_x, vss_port, "met1", "met2")
+    ports["VSS"] = vss_port
+    for net, y in ports.items():
+        label(cell, "met2", net, edge - 0.1, y)
+    return cell
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (guntra_trim, guntra_bias):
+    for build in (guntra_trim, guntra_bias, guntra_cp):
         top = build()
         library = gdstk.Library("guntra", unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))

@@ -61,11 +61,28 @@ def end_dummy_faults(rows):
 
 # -- The drawn blocks ------------------------------------------------------------
 
-BLOCKS = sorted(layout.ROWS)
+BLOCKS = sorted(layout.MATCHED)
+LEG_BLOCKS = sorted(layout.ROWS)
+
+
+def pump_fingers():
+    """Fingers each pump group needs, from its schematic W and the drawn finger width."""
+    text = (ROOT / "ip/guntra_cp.spice").read_text()
+    widths = {name: float(w) for name, w in re.findall(r"(?m)^(x\w+)\s.*?\sw=([\d.]+)", text)}
+    up = layout.finger_size(layout.UP_ROWS, layout.UP_FINGERS)[0]
+    down = layout.finger_size(layout.DOWN_ROWS, layout.DOWN_FINGERS)[0]
+    found = Counter()
+    for group, device in layout.GROUPS.items():
+        finger = up if layout.DEVICES[device]["model"].endswith("pfet_01v8") else down
+        found[group] = widths[device] / finger
+    return found
 
 
 def schematic_groups(block):
-    """Legs per gate net of the trim switches, or units per drain of the bias."""
+    """Legs per gate net of the trim switches, units per drain of the bias, or
+    fingers per device of the pump's mirrors."""
+    if block == "guntra_cp":
+        return pump_fingers()
     text = (ROOT / f"ip/{block}.spice").read_text()
     if block == "guntra_trim":
         gates = re.findall(r"(?m)^xs\d+\s+\S+\s+(\S+)", text)
@@ -100,7 +117,7 @@ def test_trim_groups_centred_on_the_row():
     assert [name for name, x, _ in row if abs(x - centre) <= TOLERANCE] == ["trim0"]
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", LEG_BLOCKS)
 def test_drawing_follows_the_placement(block):
     top = getattr(layout, block)()
     arrays = [ref for ref in top.references if ref.repetition.columns]
@@ -110,6 +127,23 @@ def test_drawing_follows_the_placement(block):
     assert array.repetition.columns == len(row)
     assert array.repetition.spacing[0] == pytest.approx(row[1][1] - row[0][1])
     assert array.origin[0] + layout.UNIT_W / 2 == pytest.approx(row[0][1])
+
+
+def test_pump_rows_are_turned_copies():
+    """Each mirror's second row is its first turned about the array's centre."""
+    matched = {name for groups in layout.MATCHED["guntra_cp"] for name in groups}
+    for first, second in (layout.UP_ROWS, layout.DOWN_ROWS):
+        assert [name for name in second if name in matched] == [name for name in first if name in matched][::-1]
+
+
+def test_pump_draws_its_placement():
+    """The gates of the drawn mirror rows lie where the placement says."""
+    top = layout.guntra_cp()
+    gates = {(round(x, 2), round(y, 2)) for polygon in top.polygons if (polygon.layer, polygon.datatype) == (66, 20)
+             for (x, y) in [tuple(sum(point) / 2 for point in zip(*polygon.bounding_box()))]}
+    for row in layout.placement("guntra_cp"):
+        for name, x, y in row:
+            assert (round(x, 2), round(y, 2)) in gates, (name, x, y)
 
 
 # -- The checks catch a bad placement ---------------------------------------------
