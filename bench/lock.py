@@ -23,8 +23,9 @@ def main():
     deck = rig.loop_deck(header, code, 850, STEP_AT + RUN_AFTER_STEP, phi, rig.VTUNE_LOCK[850],
                          t_step=STEP_AT, step_to=858, title="guntra lock step")
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    rig.run(deck, "lock")
+    log = rig.run(deck, "lock")
     elapsed = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    iterations, points = rig.transient_effort(log)
 
     folder = Path(rig.signoff_env()["SIGNOFF_DIR"])
     data = measure.read_wrdata(folder / "loop.txt", 4)
@@ -33,7 +34,9 @@ def main():
     (folder / "lock_edges.txt").write_text(
         "# FB rising edges at the macro pin, s; step at {:.9g} s\n".format(STEP_AT)
         + "\n".join(f"{edge:.15e}" for edge in edges) + "\n")
-    print(f"lock transient: {elapsed:.0f} s of CPU on one thread, code {code}, preset {phi * 1e3:.1f} ps")
+    # CPU time moves with the machine's load, the counts do not
+    print(f"lock transient: {elapsed:.0f} s of CPU on one thread, {iterations} Newton iterations "
+          f"at {points} time points, code {code}, preset {phi * 1e3:.1f} ps")
     rig.figure("code", code)
     rig.figure("settle_us", settle * 1e6)
 

@@ -63,16 +63,21 @@ def header_vdd(text):
 BLOCKS = ("guntra_pfd", "guntra_bias", "guntra_trim", "guntra_cp", "guntra_lf")
 
 
-def cells():
+def cells(merged=False):
     """The configuration's netlist, then the schematics of the blocks it leaves out.
 
     A configuration of one drawn block supplies that block alone, so the
     blocks around it come from ip/. A block the netlist defines is never
-    taken from ip/, so a drawn block is always its extraction.
+    taken from ip/, so a drawn block is always its extraction. With merged,
+    the netlist's parallel fingers are joined first (merge_fingers).
     """
     netlist = Path(signoff_env()["SIGNOFF_NETLIST"])
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
+    text = netlist.read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
     around = [ROOT / f"ip/{block}.spice" for block in BLOCKS if block not in defined]
+    if merged:
+        netlist = Path(signoff_env()["SIGNOFF_DIR"]) / "cells_merged.spice"
+        netlist.write_text(merge_fingers(text))
     return "\n".join([
         f".include {netlist}",
         *(f".include {path}" for path in around),
@@ -81,16 +86,98 @@ def cells():
     ])
 
 
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$", re.I)
+JUNCTION = ("ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+
+
+def spice_number(text):
+    found = NUMBER.match(text)
+    if not found:
+        raise BenchError(f"number not read: {text}")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def merge_fingers(text):
+    """The netlist with each set of parallel MOS fingers as one instance with m.
+
+    An extraction lists every finger of a device on its own, and the lock run
+    spends its time in the model evaluations of about 430 of them. Fingers of
+    one model, w and l whose gate, bulk and drain and source nets are the same
+    (either way round) become one instance with m set to their count, and the
+    drain and source junction areas and perimeters of each net are summed and
+    shared among the m. A junction is linear in its area and perimeter, so the
+    merged instance carries the same currents and charges. A finger whose four
+    nets are one carries nothing and is dropped: the end dummies. Every other
+    line, the capacitors among them, is kept as it is.
+    """
+    lines, groups, order = [], {}, []
+
+    def flush():
+        for key in order:
+            fingers = groups[key]
+            name, model, w, l = fingers[0]["name"], key[0], key[4], key[5]
+            first, second = fingers[0]["drain"], fingers[0]["source"]
+            sums = {k: 0.0 for k in JUNCTION}
+            for finger in fingers:
+                swapped = finger["drain"] != first
+                for k in JUNCTION:
+                    side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if swapped else k
+                    sums[k] += finger["values"].get(side, 0.0)
+            count = len(fingers)
+            junction = " ".join(f"{k}={sums[k] / count:.9g}" for k in JUNCTION)
+            lines.append(f"{name} {first} {key[2]} {second} {key[3]} {model} w={w} l={l} {junction} m={count}")
+        groups.clear()
+        order.clear()
+
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if line.lower().startswith(".subckt"):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            flush()
+            inside = False
+        elif line.startswith("+"):
+            raise BenchError(f"netlist continuation line not read: {line[:60]}")
+        elif inside and fields and fields[0][0] in "xX" and len(fields) > 5 and MOS_MODEL.match(fields[5]):
+            values = {}
+            for field in fields[6:]:
+                key, sep, value = field.partition("=")
+                if not sep or key.lower() not in ("w", "l") + JUNCTION:
+                    raise BenchError(f"MOS parameter not read: {field} in {fields[0]}")
+                values[key.lower()] = spice_number(value)
+            if "w" not in values or "l" not in values:
+                raise BenchError(f"MOS without w and l: {fields[0]}")
+            drain, gate, source, bulk = fields[1:5]
+            if drain == gate == source == bulk:
+                continue
+            key = (fields[5], frozenset((drain, source)), gate, bulk, f"{values['w']:g}", f"{values['l']:g}")
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+            groups[key].append({"name": fields[0], "drain": drain, "source": source, "values": values})
+            continue
+        lines.append(line)
+    if inside:
+        raise BenchError("netlist ends inside a subcircuit")
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
+
+
 def run(deck, name):
     folder = Path(signoff_env()["SIGNOFF_DIR"])
     path = folder / f"{name}.spice"
     path.write_text(deck)
     spiceinit = folder / ".spiceinit"
     if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n")
+        spiceinit.write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + "\n" + result.stderr
@@ -199,9 +286,23 @@ def production_code():
 # ------------------------------------------------------------------------------
 # Closed loop: macro, bench VCO and divider, kit buffers on REF and FB
 # ------------------------------------------------------------------------------
-# trtol=1 makes the step control resolve every clock edge. At the default of
-# 7 it steps over the 0.2 ns edges and the FB edge time is off by up to 2 ns.
-LOOP_OPTIONS = ".options reltol=1e-4 trtol=1"
+# trtol=1 makes the step control resolve every clock edge. From 2.5 up the
+# step guard of vcodiv.spice no longer holds the steps short ahead of an FB
+# edge, and edges land up to 0.5 ns off (tests/test_vcodiv.py). KLU factors
+# the loop's matrix faster than Sparse, and the loop decks run no .noise.
+# chgtol=1e-13 puts the charge floor of the step control at 1e-17 C an
+# element (reltol times chgtol), 4 uV on C2, where the default held the steps
+# to 10 ps around every edge for the fF parasitics of the extraction. Over
+# the first 10 us of the tt lock run it moved the FB edges by 4.4 ps at most
+# and cut the time points from 13,500 to 7,800.
+LOOP_OPTIONS = ".options reltol=1e-4 trtol=1 chgtol=1e-13 klu"
+
+# The step guard shortens the steps ahead of every FB edge, so the limit only
+# bounds the steps between edges. At 50 ns the steps jump the guard. The VCO
+# phase has no error control of its own, because its charge is large, and
+# 10 ns keeps the FB edges within 0.5 ps of a run at 0.5 ns and reltol=1e-5
+# (20 ns: 0.8 ps).
+LOOP_TMAX = 10e-9
 
 # PFD idle state, both clocks low after a reset. An asserted UP is stable too,
 # so without these the first cycle can start with a spurious pump pulse.
@@ -218,19 +319,41 @@ def pfd_idle(vdd):
     return presets
 
 
-def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to=None,
-              ripple="", tmax=1e-9, save=("v(fb)", "v(vtune)"), title="guntra closed loop"):
+def vco_lines(modulus, t_step=None, step_to=None):
+    """Bench VCO and divider on VTUNE, FB at fbsrc; N steps over 1 ns at t_step."""
     if t_step is None:
         nmod = f"vnmod nmod 0 {modulus}"
     else:
         nmod = f"vnmod nmod 0 pwl(0 {modulus} {t_step:.12g} {modulus} {t_step + 1e-9:.12g} {step_to})"
+    return [
+        "vband band 0 1.708",
+        nmod,
+        f"xvco vtune band nmod fbsrc vdrv 0 vcodiv talign={T_ALIGN:.12g}",
+    ]
+
+
+def loop_transient(t_stop, save, tmax=LOOP_TMAX):
+    return [
+        LOOP_OPTIONS,
+        ".control",
+        "save " + " ".join(save),
+        f"tran 0.1n {t_stop:.12g} 0 {tmax:.12g}",
+        "wrdata loop.txt " + " ".join(save),
+        "rusage traniter tranpoints",
+        ".endc",
+        ".end",
+    ]
+
+
+def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to=None,
+              ripple="", tmax=LOOP_TMAX, save=("v(fb)", "v(vtune)"), title="guntra closed loop"):
     presets = {"vtune": vtune, "xdut.xlf.c1top": vtune, "xvco.phi": phi_ns}
     presets.update(pfd_idle(header_vdd(header)))
     ic = " ".join(f"v({node})={value}" for node, value in presets.items())
     return "\n".join([
         f"* {title}",
         header,
-        cells(),
+        cells(merged=True),
         "xdut vdd 0 ref fb ibias trim3 trim2 trim1 trim0 test vtune atest guntra",
         supply_sources(ripple),
         trim_sources(code),
@@ -239,19 +362,20 @@ def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to
         "rrefsrc refedge refsrc 50",
         "crefsrc refsrc 0 1p",
         "xbufref refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2",
-        "vband band 0 1.708",
-        nmod,
-        f"xvco vtune band nmod fbsrc vdrv 0 vcodiv talign={T_ALIGN:.12g}",
+        *vco_lines(modulus, t_step, step_to),
         "xbuffb fbsrc 0 0 vdrv vdrv fb sky130_fd_sc_hd__buf_2",
         f".ic {ic}",
-        LOOP_OPTIONS,
-        ".control",
-        "save " + " ".join(save),
-        f"tran 0.1n {t_stop:.12g} 0 {tmax:.12g}",
-        "wrdata loop.txt " + " ".join(save),
-        ".endc",
-        ".end",
+        *loop_transient(t_stop, save, tmax),
     ])
+
+
+def transient_effort(log):
+    """Newton iterations and time points of the transient in a loop deck's log."""
+    found = [re.findall(rf"(?m)^{key}\s*=\s*(\d+)\s*$", log)
+             for key in ("Transient iterations", "Transient timepoints")]
+    if any(len(values) != 1 for values in found):
+        raise BenchError("log holds no single transient iteration and time point count")
+    return tuple(int(values[0]) for values in found)
 
 
 def fb_edges(data, vdd):

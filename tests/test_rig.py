@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# test_rig.py  merging of parallel fingers for the closed-loop benches
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import rig  # noqa: E402
+
+CASE = (ROOT / "tests/cases/fingers.spice").read_text()
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and "fet_01v8" in line:
+            found[fields[0]] = (fields[1:5], dict(field.split("=") for field in fields[6:]))
+    return found
+
+
+def test_fingers_become_one_instance_with_summed_junctions():
+    merged = devices(rig.merge_fingers(CASE))
+    assert sorted(merged) == ["X0", "X4"]
+    nodes, values = merged["X0"]
+    assert nodes == ["a", "g", "s", "VSS"] and values["m"] == "3"
+    # net a: 1.5 + 0 + 1.5 um2 and 10.3 + 0 + 10.3 um; net s: 2.9 + 1.5 + 2.9 and 20.58 + 10.3 + 20.58
+    assert float(values["ad"]) * 3 == pytest.approx(3.0)
+    assert float(values["pd"]) * 3 == pytest.approx(20.6)
+    assert float(values["as"]) * 3 == pytest.approx(7.3)
+    assert float(values["ps"]) * 3 == pytest.approx(51.46)
+
+
+def test_other_lines_kept_and_dummy_dropped():
+    text = rig.merge_fingers(CASE)
+    assert "X5 a VDD sky130_fd_pr__cap_mim_m3_1 l=2 w=2" in text
+    assert "C0 a VSS 1.2f" in text
+    assert "X3 " not in text
+    nodes, values = devices(text)["X4"]
+    assert nodes == ["a", "g", "s", "VSS"] and values["l"] == "1" and values["m"] == "1"
+
+
+def test_unread_lines_refused():
+    with pytest.raises(rig.BenchError):
+        rig.merge_fingers(CASE.replace("w=10 l=0.5\nX1", "w=10 l=0.5 nf=2\nX1"))
+    with pytest.raises(rig.BenchError):
+        rig.merge_fingers(CASE.replace("X1 s g a VSS", "+ X1 s g a VSS"))
+    with pytest.raises(rig.BenchError):
+        rig.merge_fingers(CASE.replace(".ends pair", ""))
