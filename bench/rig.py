@@ -423,7 +423,11 @@ def calibrate_phase(header, code, modulus, cycles=4, spread=0.2):
         raise BenchError(f"phase preset runs: charge slope {slope:.3g} A is not the pump's")
 
     # a later FB edge comes from a smaller phase preset
+    # Two refining runs: with chgtol=1e-13 one left the slow_cold lock run
+    # 1.11 ppm off before its step.
     phi = (np.mean(starts) + intercept / slope) * 1e9
-    start, offset, charge = preset_run(header, code, modulus, phi, cycles)
-    balance = offset[0] - charge[0] / slope
-    return phi + (start - balance) * 1e9
+    for _ in range(2):
+        start, offset, charge = preset_run(header, code, modulus, phi, cycles)
+        balance = offset[0] - charge[0] / slope
+        phi += (start - balance) * 1e9
+    return phi

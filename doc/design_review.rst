@@ -116,9 +116,11 @@ The findings are listed in the order of the review, most serious first.
      - The rows required on extracted layout are judged on schematics, and
        drawing a block removes its wire loads.
      - rows judged off the product
-     - Once the pump, trim bank and bias are drawn, updn, cpgain and supply
-       run with their extracted netlists.
-     - Not built yet (layout, pending)
+     - The pump, trim bank and bias are drawn, their schematics have no wire
+       loads, and every bench of ``signoff/guntra.toml`` takes their
+       extractions.
+     - ``updn_mismatch``, ``updn_mismatch_mc``, ``cp_gain``, ``supply_ripple``
+       on the extracted blocks
    * - S2
      - Supply ripple at exactly 25 times REF can miss every pump pulse.
      - supply_ripple passes falsely
@@ -133,6 +135,90 @@ The findings are listed in the order of the review, most serious first.
      - breaks UP/DOWN charge balance and cp_gain
      - The large mirror devices conduct all the time. The UP current is
        steered by the gates of its output and dump cascodes, the DOWN
-       current by full-swing switches above a static cascode. This costs
+       current by switches above a static cascode (their gates from the
+       rail vgh since C1). This costs
        about 36 uW.
      - ``cp_gain``, ``cp_charge``, ``power``
+
+2. Review of the first cut and of the layout plan
+=================================================
+
+The first cut was reviewed from its netlists and waveforms (C1 to C3), and
+the layout plan on paper (L1 to L5). Figures in the last column are from the
+runs that doc/failures.rst and the README name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Charge per 2 ns pulse pair +6.5 / -1.1 / -3.1 fC at OUT 0.4 / 0.8 /
+       1.2 V at tt: the DOWN steering node k2 stepped from its dump level
+       to VTUNE, cancelled at 0.8 V only.
+     - costs the spur row
+     - The DOWN switches stay in saturation: their gates rise only to a rail
+       vgh one switch Vgs above 0.38 V, made from a quarter of Icp in a poly
+       resistor, so k2 holds 0.38 V in both states (doc/failures.rst 1.4).
+     - ``cp_charge`` at OUT 0.4, 0.8 and 1.2 V at every corner: 2.76 fC at
+       most, extracted pump
+   * - C2
+     - Locked VTUNE dips 2.2 mV for the reset pulse at fast_hot, from the UP
+       output cascode's gate kick.
+     - breaks supply_ripple; supply_quiet
+     - A 1.2 um MIM from the DOWN output switch gate to OUT gives the kick
+       back (doc/failures.rst 1.6). Not enough: in lock UP leads DN by
+       90 ps, and at slow_cold both DOWN switches are off for about 1 ns
+       at each REF edge (doc/failures.rst 1.7).
+     - ``supply_quiet`` and ``supply_ripple``: missed, 3.76 and 5.65 mV at
+       slow_cold extracted, pending; ``doc/plots/vtune_cycle.png``
+   * - C3
+     - Lock transient 503 to 579 s of CPU a corner before extraction.
+     - CI time
+     - Parallel fingers merged in the closed-loop benches, chgtol=1e-13, a
+       10 ns step limit with a step guard ahead of each FB edge
+       (doc/failures.rst 4.6).
+     - the lock bench's printed CPU time, in the README;
+       ``tests/test_vcodiv.py`` (FB edges within 1 ps of the exact solution)
+   * - L1
+     - A long DOWN steering node shielded by VDD couples supply ripple into
+       OUT.
+     - breaks supply_ripple
+     - The DOWN sink is one common-centroid row of 2 x 4 fingers beside
+       its cascode and switches, and k2 is a short met1 bus between the
+       cascode and the switches, so the steering nodes stay short.
+     - ``supply_ripple`` on the extracted blocks (missed for the reason of
+       C2, pending)
+   * - L2
+     - OUT's capacitance to VDD had no budget (35 to 50 fF estimated).
+     - breaks supply_ripple
+     - The compensation is a MIM to a gate node, not a device in the
+       n-well. The pump's extraction gives about 9.4 fF from OUT to nodes
+       that follow VDD with UP off, inside the 25 fF budget.
+     - ``supply_ripple`` on the extracted blocks
+   * - L3
+     - Ripple at exactly 25 times REF meets every reset pulse at one phase.
+     - would pass supply_ripple falsely
+     - Already handled: the ripple period is 20.04 ns (case S2).
+     - ``supply``
+   * - L4
+     - Benches might reach drawn blocks through ``ip/``; no simulated row
+       shows the common centroid.
+     - rows judged off the layout
+     - Benches include ``ip/`` only for blocks the configuration does not
+       supply (``bench/rig.py cells``); signoff drops included copies of
+       the cells it supplies. ``tests/test_layout.py`` checks one centroid
+       per matched group within 0.01 um and end dummies on each row.
+     - signoff's notes on the netlist of each bench; ``tests/test_layout.py``
+   * - L5
+     - A lock preset from the schematic would not start the extracted loop
+       locked.
+     - lock rows fail
+     - Already handled: the preset comes from short runs on the bench's own
+       netlist and corner. The tt lock with the extracted blocks settles in
+       64.25 us, as on the schematic.
+     - ``lock``

@@ -4,9 +4,9 @@ Guntra design failures
 
 Each failure met while the macro was designed is kept here with its cause
 and its fix. Open items are also listed in ``signoff/pending``. Every figure
-below is from the schematic (transistor netlists with estimated wire loads),
-from the bench or block run named with it. None is from a layout or the
-model.
+below names the bench or block run that made it and says whether it comes
+from the schematic (transistor netlists with estimated wire loads) or from
+an extracted layout. None is from the model.
 
 1. Pump gate switches
 =====================
@@ -86,6 +86,115 @@ The remainder comes from the UP source node a, whose capacitance to VSS
 step. In a block run with that load tied to VDD instead, the spread fell
 to 0.41 fC at tt and 0.52 fC at fast_hot. The estimate is left to VSS until
 the layout shows where node a is routed, so the row stays pending.
+
+The vddf filter was later removed, when the DOWN switch gates moved to the
+rail vgh of section 1.4, which no longer follows VDD.
+
+1.4 Charge per pulse followed VTUNE
+----------------------------------
+
+In the first cut the DOWN switches had full-swing gates and worked in
+triode, so their common node k2 stepped from the dump level (1.14 V at
+fast_hot) to OUT at every DOWN pulse, and that charge moved with VTUNE.
+``cp_charge`` with OUT held at 0.4, 0.8 and 1.2 V read +6.5, -1.1 and
+-3.1 fC at tt and +10.2, +2.3 and -2.4 fC at fast_hot (schematic). The
+switch widths had been chosen to cancel the UP side's loss at 0.8 V only.
+
+Three other forms were tried in block runs of the pulse-pair deck with UP
+or DOWN pulsed alone, on the schematic:
+
+* DOWN steered at its cascode's source, as UP is, with each cascode gate
+  driven between VSS and VBNC through a pass pair whose PMOS sits in a well
+  of its own. At slow_cold VBNC (0.92 V) is passed only in subthreshold, and
+  a 2 ns DOWN pulse delivered 3 to 7 fC of the 20 fC it should, with pass
+  devices up to 40 um wide.
+* Both dumps held at OUT by two parallel single-stage OTAs, one with an
+  NMOS and one with a PMOS input pair. The PMOS threshold near 1 V leaves
+  no pair working between 0.52 and 0.85 V at slow_cold, and there the dump
+  node rose to the UP source node.
+* Source switches between each mirror device and static cascodes. The off
+  cascode's source then floats, and its charge (the cascode's gate capacitance
+  times 0.2 to 0.3 V) is drawn from OUT through subthreshold conduction long
+  after the pulse. A 2 ns DOWN pulse delivered 23 to 34 fC at fast_hot
+  depending on the cascode's length.
+
+The DOWN switches now stay in saturation. Their gates rise only to a rail
+vgh, made by a quarter of Icp through a quarter-width replica switch into a
+res_high_po, so k2 sits at 0.38 V in both states whatever OUT is. The drop
+is Icp times a poly resistor, which trim holds. ``cp_charge`` then read 0.92,
+1.03 and 1.68 fC at tt, 0.75, 1.52 and 2.34 fC at slow_cold and 1.26, 0.50
+and 1.08 fC at fast_hot (schematic pump, extracted trim bank and bias).
+
+1.5 UP charge lost to the gate rail
+-----------------------------------
+
+Each falling UP cascode gate discharges into vbpcn, the on-level rail of
+both UP gates. With 1.8 pF on that rail it rose 18 mV at the start of an UP
+pulse at fast_hot and did not recover within the pulse, node a followed it,
+and the UP pulse delivered about 3 fC less than DOWN (block run of the
+pulse-pair deck, schematic). vbpcn now has 9.8 pF of MIM over the mirrors,
+and it moves 4 mV.
+
+The UP gate drivers had equal pull-up and pull-down, so both UP cascodes were
+off at each crossover and node a rose 30 mV. Their pull-downs are now three
+times their pull-ups, and the DOWN drivers have strong pull-ups and weak
+pull-downs, so each pair of steering devices overlaps at its crossover.
+
+1.6 VTUNE dip at each reference edge
+------------------------------------
+
+The UP output cascode's gate overlap took about 8 fC from OUT when UP turned
+on and returned it when UP turned off, so the locked VTUNE dipped 2.2 mV for
+the length of each reset pulse at fast_hot (``supply``, schematic, first
+cut). A half-width cascode on OUT gated by the dump gate returned the charge,
+but the overlapping crossovers of section 1.5 delay the dump gate's rise, and
+the charge excursion during a reset pulse was still -2.7 to 0 fC. The charge
+now comes back through a 3.6 fF MIM from the DOWN output switch gate, which in
+lock rises and falls with the UP gate, over a swing within 3% of it at every
+corner. The excursion is -1.9 to +0.6 fC at fast_hot (block run of the
+pulse-pair deck with a PFD-like pair, schematic), and OUT gains no junction
+in the n-well.
+
+This did not meet ``supply_quiet`` or ``supply_ripple``. In lock UP leads DN
+by about 90 ps, and for that time the UP kick has no DOWN edge against it.
+The supply bench read quiet 2.34, 2.92 and 2.12 mV and ripple 3.60, 4.45 and
+3.50 mV at tt, slow_cold and fast_hot on the schematic, and quiet 2.96, 3.76
+and 2.84 mV and ripple 4.43, 5.65 and 4.37 mV with the drawn pump extracted
+(``signoff run`` of commit a71373a). The half-width cascode had read quiet
+1.25 mV and ripple 3.07 mV at fast_hot (schematic). ``doc/plots/vtune_cycle.png``
+shows the locked VTUNE over one reference cycle at fast_hot, first cut
+against the drawn pump.
+
+1.7 DOWN switch turn-on gap at slow_cold
+---------------------------------------
+
+The extracted supply runs at slow_cold show VTUNE rising 2 mV within 1.5 ns
+of the REF edge and decaying over the reset pulse. The waveforms of the same
+deck with the pump's gate nodes saved show the cause: DN rises at 1.0 ns,
+the dump switch gate gdd falls by 1.2 ns, but the output switch gate gdo
+takes until 2.2 ns to reach vgh. Each switch conducts only within about
+150 mV of vgh, so both are off for about 1 ns, the sink pulls k2 down
+150 mV, and UP alone charges OUT. The charge comes back when the output
+switch conducts. The NOR's PMOS pull-ups take their source from vgh (1.22 V
+at slow_cold) with their well at VDD, so they have about 0.17 V of
+overdrive there.
+
+Two changes were tried on the extracted netlist of the supply runs, with
+the netlist edited in place (the same runs as above otherwise):
+
+* The compensating MIM from the UP dump gate gud, which rises with the UP
+  edge, in place of gdo: quiet 2.13, 3.38 and 1.68 mV and ripple 3.83, 5.48
+  and 3.14 mV at tt, slow_cold and fast_hot. Better at tt and fast_hot, not
+  at slow_cold.
+* NOR pull-ups twice and four times as wide: 3.29 and 3.80 mV quiet at
+  slow_cold. Slower DOWN driver pull-downs (L 0.6 and 1.0 um in place of
+  0.3): 3.45 and 3.57 mV. Neither closes the gap, because the pull-up
+  current, not the pull-down, sets it.
+
+The fix left open is a faster rise of the switch gates to vgh: the pull-up
+PMOS in a well of their own tied to vgh, which returns their threshold to
+that without body bias, or a gate rail that the drivers do not have to
+reach through a weak device. Both rows stay pending.
 
 2. Bias
 =======
@@ -173,3 +282,33 @@ and the code was judged on a part other than the one trimmed. Every run of
 the trim bench now uses one netlist, the macro with VTUNE held, and only
 source values change between runs. The same sample then reads the same
 ATEST in both (0.362121 V at code 7, seed 4).
+
+4.6 Lock runs past the bench time-out with the extracted blocks
+---------------------------------------------------------------
+
+With the drawn blocks extracted, the lock bench did not finish within
+signoff's 20 minutes at any corner, and ``signoff run`` failed. A 10 us
+piece of the tt lock deck took 13,500 time points. Steps were held near
+10 ps for about 0.8 ns around each clock edge, and the extraction has about
+430 MOS instances (every finger and end dummy on its own), against about
+290 in the schematics, at some 2.6 ms a Newton iteration.
+
+Two changes brought the tt lock transient to 314 s of CPU (``signoff sim
+signoff/guntra.toml lock --corner tt``, commit 8fae730), with settling
+unchanged at 64.25 us:
+
+* The closed-loop benches merge the parallel fingers of each device into
+  one instance with m, their junction areas and perimeters summed, and drop
+  the end dummies whose four nets are one (``merge_fingers`` in
+  ``bench/rig.py``). Over the same 10 us the FB edges moved by 0.1 ps at
+  most, and the CPU time fell from about 95 s to 36 s.
+* chgtol=1e-13 in place of the default 1e-14. The time points fell to
+  7,800 and the FB edges moved by 4.4 ps at most over 10 us, a drift of
+  0.2 ps a cycle, under 1 ppm. With chgtol=1e-12 they drifted 10 ps a
+  cycle, so that value was not used. The supply decks of the ``signoff
+  run`` of commit a71373a (no merging, default chgtol, 1 ns step limit),
+  run again with both changes and a 10 ns step limit, read quiet and
+  ripple within 0.03 mV of that run at all three corners.
+
+The bench VCO alone still places its FB edges within 0.13 ps of the exact
+solution under these options (``tests/test_vcodiv.py``).

@@ -23,45 +23,65 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and `ip/guntra.spic
 them. The pump keeps its mirror devices conducting all the time and steers their current
 between output and dump paths, so no current-source node floats or swings when a pulse
 starts or ends. The UP current is steered by the gates of its output and dump cascodes,
-and the DOWN current passes a static cascode and is steered by full-swing switches above
-it.
+and the DOWN current passes a static cascode and is steered by two switches above it, whose
+gates rise only to a rail that keeps them in saturation.
 
 ## 1. Results
 
-The table below holds the specification's rows and the project's own block rows. Every
-figure comes from the schematic (transistor netlists with estimated wire loads), none yet
-from an extracted layout or the model. All were made by `signoff run signoff/guntra.toml`
-(the run of `make check`); a row over several corners gives its worst value and corner.
+The pump (`guntra_cp`), the trim bank (`guntra_trim`) and the bias (`guntra_bias`) are
+drawn by `layout/guntra_layout.py`, and every bench of `signoff/guntra.toml` simulates
+their Magic extractions; the PFD, the filter and the kit buffers on REF and FB are
+schematics. Each drawn block also passes DRC, LVS and its own rows in its own
+configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
+figures below are from `signoff run signoff/guntra.toml` of commit a71373a, which has
+the same circuits and layout as this one, except the lock rows, which are from the
+`signoff run` of `.ci/run` of commit c41953c (the closed-loop bench options changed in
+between; doc/failures.rst 4.6). "Extracted" means the drawn blocks extracted and the
+others as schematics. None comes from the loop model, which is not built yet.
 
-| Row | Figure | Limit | Corners | Result | Status |
-|---|---|---|---|---|---|
-| updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.20 % (fast_hot) | met |
-| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 0.86 % (seed 9) | met |
-| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 1.07 % (fast_hot) | met |
-| trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.41 % (slow_cold) | met |
-| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.97 % (seed 4) | met |
-| trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.94 % (slow_cold, 85 C, 1.98 V) | met |
-| pretrim_spread | Icp times R at code 7 | printed | all three | -9.7 to +8.4 % | stretch |
-| lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 64.3 us | met |
-| lock | same | 100 us max | all three | 48.8 / 64.3 / 78.3 us (fast_hot / tt / slow_cold) | met |
-| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 2.90 / 2.58 / 3.38 mV (tt / slow_cold / fast_hot) | pending |
-| power | locked, VDD and IBIAS | 220 uW max | tt | 100.4 uW | met |
-| pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | met |
-| pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | met |
-| cp_charge | UP minus DOWN charge per 2 ns pulse | 4 fC max | all three | 2.72 fC (slow_cold) | met |
-| cp_leak | OUT leakage, both sources off | 100 pA max | all three | 5.7 pA (fast_hot) | met |
-| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 2.40 mV (fast_hot) | pending |
+| Row | Figure | Limit | Corners | Result | Netlist | Status |
+|---|---|---|---|---|---|---|
+| updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.42 % (fast_hot) | extracted | met |
+| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 1.00 % (sample 1) | extracted | met |
+| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 2.91 % (slow_cold) | extracted | met |
+| cp_charge | UP minus DOWN charge per 2 ns pulse, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 2.76 fC (slow_cold, OUT 1.2 V) | extracted | met |
+| cp_leak | OUT leakage, both sources off, OUT 0.4 to 1.2 V | 100 pA max | all three | 2.55 pA (fast_hot) | extracted | met |
+| trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.79 % (slow_cold) | extracted | met |
+| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.47 % (sample 5) | extracted | met |
+| trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.71 % (slow_cold, -40 C, 1.62 V) | extracted | met |
+| pretrim_spread | Icp times R at code 7 | printed | all three | -10.2 to +8.9 % | extracted | stretch |
+| lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | LOCK_TT | extracted | met |
+| lock | same | 100 us max | all three | LOCK_ALL | extracted | met |
+| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 4.43 / 5.65 / 4.37 mV (tt / slow_cold / fast_hot) | extracted | pending |
+| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 2.96 / 3.76 / 2.84 mV | extracted | pending |
+| power | locked, VDD and IBIAS | 220 uW max | tt | 105.2 uW | extracted | met |
+| pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | schematic (PFD) | met |
+| pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | schematic (PFD) | met |
+
+The two supply rows are missed, mostly at slow_cold: the DOWN switch gates rise from
+their rail through PMOS devices with little overdrive there, both switches are off for
+about 1 ns at each REF edge, and VTUNE rises 2 mV (doc/failures.rst 1.6 and 1.7, with the
+attempts made). They stay in `signoff/pending` with their figures. The plot below is the
+locked VTUNE over one reference cycle at fast_hot, the first cut against the drawn pump.
+
+![locked VTUNE over one reference cycle](doc/plots/vtune_cycle.png)
 
 The rows pm, model_lock_tt, phase_noise, ref_spur and the agreement goal need the loop
 model, and ctrl_bench, ctrl_reset and the flow rows need the control logic. Neither is
 built yet. Everything not met or not built is listed with its reason in `signoff/pending`,
-which CI prints.
+which CI prints. The crossing corners of the specification's ranges were run once by
+`make crossings`, outside CI, with the pump still a schematic (doc/crossings.rst); every
+figure met its rows there, and the record is to be made again on the extracted pump.
 
-The lock plot below is from `make lock` (schematic, tt). VTUNE moves from 0.72 V to 0.88 V
-and the divided-clock frequency, averaged over ten reference cycles, is inside 10 ppm from
-64.3 us after the step.
+The lock plot below is from `make lock` of the first cut (schematic, tt). VTUNE moves from
+0.72 V to 0.88 V and the divided-clock frequency, averaged over ten reference cycles, is
+inside 10 ppm from 64.3 us after the step.
 
 ![lock at tt](doc/plots/lock_tt.png)
+
+The drawn blocks, from `tools/plot_layout.py` on the GDS that `make gds` writes:
+
+![pump layout](doc/plots/layout_guntra_cp.png)
 
 ## 2. Pins
 
@@ -90,10 +110,11 @@ Two commands do all the work on a fresh clone:
 | Command | What it does |
 |---|---|
 | `make lock` | installs the Python packages, runs the closed-loop lock at tt, prints the settling time and writes `doc/plots/lock_tt.png` |
-| `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, runs `signoff run signoff/guntra.toml` and prints `signoff/pending` |
+| `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, draws the three blocks into `build/gds/` (`make gds`), runs `signoff run` on every configuration in `signoff/` and fails if any fails, and prints `signoff/pending` |
 
 `.ci/run` calls `make check`. Other targets are `make tables` (the gm/ID and gate-delay
-tables under `sizing/`, made by `guntra/tables.py`) and `make test` (pytest alone).
+tables under `sizing/`, made by `guntra/tables.py`), `make test` (pytest alone), `make gds`
+and `make crossings` (the crossing corners, outside CI, into `doc/crossings.rst`).
 
 ## 4. Contents
 
@@ -105,9 +126,11 @@ The repository is laid out as follows.
 | `bench/` | testbench decks and the command benches (`lock.py`, `supply.py`, `power.py`, `trimming.py`, shared `rig.py`), the phase-domain VCO and divider `vcodiv.spice` |
 | `guntra/` | product code: trim procedure, settling and phase extractors, sizing tables |
 | `sizing/` | generated gm/ID and gate-delay tables |
-| `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures, plots |
+| `layout/` | `guntra_layout.py`, the gdstk script that draws the pump, trim bank and bias |
+| `tools/` | plots, and the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`) |
+| `signoff/` | sign-off configurations (the macro and each drawn block), the locked limits, the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, crossing record, plots |
 
 ## 5. Benches
 
@@ -125,7 +148,9 @@ whole pump pulse within 20 cycles.
 
 ## 6. Notes on CI time
 
-The lock transient is the longest run. On one thread it took 432 s at tt, 478 s at
-slow_cold and 418 s at fast_hot (the run of `make check`, schematic), inside the budget of
-8 minutes a corner. Trim and the three short preset runs add about a minute to each. The
-whole `signoff run` took 10 minutes on 8 cores.
+The lock transient is the longest run. With the extracted blocks it took CPU_TIMES of CPU on
+one thread (the lock bench's printed figure, in the `signoff run` of `.ci/run` of commit
+c41953c, with the other benches running beside it on 8 cores); the budget is 8 minutes a
+corner. The closed-loop benches merge the extraction's parallel fingers and run with
+chgtol=1e-13 for this (doc/failures.rst 4.6). The whole `.ci/run` took CI_MINUTES minutes on
+8 cores.
