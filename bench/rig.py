@@ -290,12 +290,10 @@ def production_code():
 # step guard of vcodiv.spice no longer holds the steps short ahead of an FB
 # edge, and edges land up to 0.5 ns off (tests/test_vcodiv.py). KLU factors
 # the loop's matrix faster than Sparse, and the loop decks run no .noise.
-# chgtol=1e-13 puts the charge floor of the step control at 1e-17 C an
-# element (reltol times chgtol), 4 uV on C2, where the default held the steps
-# to 10 ps around every edge for the fF parasitics of the extraction. Over
-# the first 10 us of the tt lock run it moved the FB edges by 4.4 ps at most
-# and cut the time points from 13,500 to 7,800.
-LOOP_OPTIONS = ".options reltol=1e-4 trtol=1 chgtol=1e-13 klu"
+# chgtol=1e-13 halved the time points, but left the phase preset about
+# 1.1 ppm off at some corners, over the 1 ppm the lock bench accepts, so the
+# default stays (doc/failures.rst 4.6).
+LOOP_OPTIONS = ".options reltol=1e-4 trtol=1 klu"
 
 # The step guard shortens the steps ahead of every FB edge, so the limit only
 # bounds the steps between edges. At 50 ns the steps jump the guard. The VCO
@@ -423,11 +421,7 @@ def calibrate_phase(header, code, modulus, cycles=4, spread=0.2):
         raise BenchError(f"phase preset runs: charge slope {slope:.3g} A is not the pump's")
 
     # a later FB edge comes from a smaller phase preset
-    # Two refining runs: with chgtol=1e-13 one left the slow_cold lock run
-    # 1.11 ppm off before its step.
     phi = (np.mean(starts) + intercept / slope) * 1e9
-    for _ in range(2):
-        start, offset, charge = preset_run(header, code, modulus, phi, cycles)
-        balance = offset[0] - charge[0] / slope
-        phi += (start - balance) * 1e9
-    return phi
+    start, offset, charge = preset_run(header, code, modulus, phi, cycles)
+    balance = offset[0] - charge[0] / slope
+    return phi + (start - balance) * 1e9

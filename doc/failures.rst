@@ -293,22 +293,24 @@ piece of the tt lock deck took 13,500 time points. Steps were held near
 430 MOS instances (every finger and end dummy on its own), against about
 290 in the schematics, at some 2.6 ms a Newton iteration.
 
-Two changes brought the tt lock transient to 314 s of CPU (``signoff sim
-signoff/guntra.toml lock --corner tt``, commit 8fae730), with settling
-unchanged at 64.25 us:
+Two changes were tried:
 
 * The closed-loop benches merge the parallel fingers of each device into
   one instance with m, their junction areas and perimeters summed, and drop
   the end dummies whose four nets are one (``merge_fingers`` in
   ``bench/rig.py``). Over the same 10 us the FB edges moved by 0.1 ps at
-  most, and the CPU time fell from about 95 s to 36 s.
+  most, and the CPU time fell from about 95 s to 36 s. This is kept.
 * chgtol=1e-13 in place of the default 1e-14. The time points fell to
-  7,800 and the FB edges moved by 4.4 ps at most over 10 us, a drift of
-  0.2 ps a cycle, under 1 ppm. With chgtol=1e-12 they drifted 10 ps a
-  cycle, so that value was not used. The supply decks of the ``signoff
-  run`` of commit a71373a (no merging, default chgtol, 1 ns step limit),
-  run again with both changes and a 10 ns step limit, read quiet and
-  ripple within 0.03 mV of that run at all three corners.
+  7,800 and the FB edges moved by 4.4 ps at most over 10 us. The tt lock
+  transient then took 314 s of CPU run alone (``signoff sim
+  signoff/guntra.toml lock --corner tt``, commit 8fae730) and 535 to 567 s
+  inside ``signoff run`` on 8 loaded cores, with the same iteration count.
+  But in the ``signoff run`` of ``.ci/run`` the phase preset left the
+  pre-step frequency 1.11 ppm off at slow_cold (commit c41953c), and with a
+  second refining preset run 1.01 and 1.18 ppm off at tt and fast_hot, over
+  the 1 ppm the lock bench accepts. chgtol was put back to its default.
 
-The bench VCO alone still places its FB edges within 0.13 ps of the exact
-solution under these options (``tests/test_vcodiv.py``).
+With merging alone the lock transient took 477 s at tt and 555 s at slow_cold,
+and fast_hot stopped 1.09 ppm off at its preset check; both items stay pending. The bench VCO alone
+places its FB edges within 0.13 ps of the exact solution under the loop
+options (``tests/test_vcodiv.py``).
