@@ -179,10 +179,11 @@ runs that doc/failures.rst and the README name.
    * - C3
      - Lock transient 503 to 579 s of CPU a corner before extraction.
      - CI time
-     - Parallel fingers merged in the closed-loop benches, chgtol=1e-13, a
-       10 ns step limit with a step guard ahead of each FB edge
-       (doc/failures.rst 4.6).
-     - the lock bench's printed CPU time, in the README;
+     - Parallel fingers merged in the closed-loop benches, and a 10 ns step
+       limit with a step guard ahead of each FB edge; chgtol=1e-13 was tried
+       and put back (doc/failures.rst 4.6). Not yet met: 477 s at tt and
+       555 s at slow_cold, and the fast_hot preset check fails.
+     - the lock bench's printed CPU time, in the README (pending);
        ``tests/test_vcodiv.py`` (FB edges within 1 ps of the exact solution)
    * - L1
      - A long DOWN steering node shielded by VDD couples supply ripple into
@@ -220,5 +221,6 @@ runs that doc/failures.rst and the README name.
      - lock rows fail
      - Already handled: the preset comes from short runs on the bench's own
        netlist and corner. The tt lock with the extracted blocks settles in
-       64.25 us, as on the schematic.
+       63.75 us and slow_cold in 78.25 us; at fast_hot the preset leaves the
+       pre-step frequency 1.09 ppm off (pending).
      - ``lock``

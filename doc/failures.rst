@@ -312,5 +312,5 @@ Two changes were tried:
 
 With merging alone the lock transient took 477 s at tt and 555 s at slow_cold,
 and fast_hot stopped 1.09 ppm off at its preset check; both items stay pending. The bench VCO alone
-places its FB edges within 0.13 ps of the exact solution under the loop
+places its FB edges within 0.11 ps of the exact solution under the loop
 options (``tests/test_vcodiv.py``).

@@ -35,8 +35,11 @@ schematics. Each drawn block also passes DRC, LVS and its own rows in its own
 configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
 figures below are from `signoff run signoff/guntra.toml` of commit a71373a, which has
 the same circuits and layout as this one, except the lock rows, which are from
-`signoff sim signoff/guntra.toml lock` of the final commit's benches (the closed-loop bench options changed in
-between; doc/failures.rst 4.6). "Extracted" means the drawn blocks extracted and the
+`signoff sim signoff/guntra.toml lock --corner tt,slow_cold,fast_hot` of commit 47bf408.
+The closed-loop benches changed in between (merged fingers, a 10 ns step limit and a step
+guard; doc/failures.rst 4.6), so the supply and power figures are from the earlier bench
+options; the supply decks of that run, re-run with merged fingers, a 10 ns step limit and
+chgtol=1e-13, read within 0.03 mV of them. "Extracted" means the drawn blocks extracted and the
 others as schematics. None comes from the loop model, which is not built yet.
 
 | Row | Figure | Limit | Corners | Result | Netlist | Status |
@@ -50,7 +53,7 @@ others as schematics. None comes from the loop model, which is not built yet.
 | trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.47 % (sample 5) | extracted | met |
 | trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.71 % (slow_cold, -40 C, 1.62 V) | extracted | met |
 | pretrim_spread | Icp times R at code 7 | printed | all three | -10.2 to +8.9 % | extracted | stretch |
-| lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 63.75 us | extracted | met, listed in pending |
+| lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 63.75 us | extracted | met |
 | lock | same | 100 us max | all three | 63.75 / 78.25 us (tt / slow_cold); fast_hot not measured | extracted | pending |
 | supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 4.43 / 5.65 / 4.37 mV (tt / slow_cold / fast_hot) | extracted | pending |
 | supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 2.96 / 3.76 / 2.84 mV | extracted | pending |
@@ -151,5 +154,6 @@ whole pump pulse within 20 cycles.
 The lock transient is the longest run. With the extracted blocks it took 477 s at tt and
 555 s at slow_cold of CPU on one thread (the lock bench's printed figure, three corners
 running together); fast_hot stopped at its preset check; the budget is 8 minutes a
-corner. The closed-loop benches merge the extraction's parallel fingers for this (doc/failures.rst
-4.6). The last whole `.ci/run` took 23.5 minutes on 8 cores.
+corner, so this stays pending. The closed-loop benches merge the extraction's parallel fingers
+for this (doc/failures.rst 4.6). The `.ci/run` of commit c41953c took 23.5 minutes on 8 cores
+and failed at the slow_cold lock preset.
