@@ -154,6 +154,8 @@ whole pump pulse within 20 cycles.
 The lock transient is the longest run. With the extracted blocks it took 477 s at tt and
 555 s at slow_cold of CPU on one thread (the lock bench's printed figure, three corners
 running together); fast_hot stopped at its preset check; the budget is 8 minutes a
-corner, so this stays pending. The closed-loop benches merge the extraction's parallel fingers
-for this (doc/failures.rst 4.6). The `.ci/run` of commit c41953c took 23.5 minutes on 8 cores
-and failed at the slow_cold lock preset.
+corner, so this stays pending. Inside the `signoff run` of `.ci/run` of commit f336372, with
+the other benches beside it on 8 cores, the same runs took 1011 s (tt) and 1093 s (slow_cold),
+with the same iteration counts. The closed-loop benches merge the extraction's parallel
+fingers for this (doc/failures.rst 4.6). That `.ci/run` took 34 minutes on 8 cores and ended
+SIGNOFF OPEN for `signoff/guntra.toml` and SIGNOFF PASS for the three drawn blocks.
