@@ -18,10 +18,10 @@ def main():
     header = rig.header_at()
     vdd = rig.header_vdd(header)
     code, _ = rig.production_code()
-    phi = rig.calibrate_phase(header, code, 850)
+    phi, state = rig.calibrate_phase(header, code, 850)
 
     deck = rig.loop_deck(header, code, 850, STEP_AT + RUN_AFTER_STEP, phi, rig.VTUNE_LOCK[850],
-                         t_step=STEP_AT, step_to=858, title="guntra lock step")
+                         t_step=STEP_AT, step_to=858, state=state, title="guntra lock step")
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = rig.run(deck, "lock")
     elapsed = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start

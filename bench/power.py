@@ -20,11 +20,12 @@ def main():
     code, _ = rig.production_code()
 
     # the preset search also proves the pump delivers Icp per unit of phase
-    phi = rig.calibrate_phase(header, code, 858)
+    phi, state = rig.calibrate_phase(header, code, 858)
     start = T_ALIGN + 2 * PERIOD - 0.1 * PERIOD
     stop = start + CYCLES * PERIOD
     deck = rig.loop_deck(header, code, 858, stop + 10e-9, phi, rig.VTUNE_LOCK[858],
-                         save=("i(vsupply)", "v(ref)", "v(fb)"), title="guntra locked power")
+                         save=("i(vsupply)", "v(ref)", "v(fb)"), state=state,
+                         title="guntra locked power")
     rig.run(deck, "power")
     data = measure.read_wrdata(Path(rig.signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 6)
     time, current = data[:, 0], -data[:, 1]

@@ -69,7 +69,8 @@ def cells(merged=False):
     A configuration of one drawn block supplies that block alone, so the
     blocks around it come from ip/. A block the netlist defines is never
     taken from ip/, so a drawn block is always its extraction. With merged,
-    the netlist's parallel fingers are joined first (merge_fingers).
+    the netlist's parallel fingers and then its identical series chains are
+    joined first (merge_fingers, merge_chains).
     """
     netlist = Path(signoff_env()["SIGNOFF_NETLIST"])
     text = netlist.read_text()
@@ -77,7 +78,7 @@ def cells(merged=False):
     around = [ROOT / f"ip/{block}.spice" for block in BLOCKS if block not in defined]
     if merged:
         netlist = Path(signoff_env()["SIGNOFF_DIR"]) / "cells_merged.spice"
-        netlist.write_text(merge_fingers(text))
+        netlist.write_text(merge_chains(merge_fingers(text)))
     return "\n".join([
         f".include {netlist}",
         *(f".include {path}" for path in around),
@@ -103,7 +104,7 @@ def merge_fingers(text):
     """The netlist with each set of parallel MOS fingers as one instance with m.
 
     An extraction lists every finger of a device on its own, and the lock run
-    spends its time in the model evaluations of about 430 of them. Fingers of
+    spent its time in the model evaluations of about 430 of them. Fingers of
     one model, w and l whose gate, bulk and drain and source nets are the same
     (either way round) become one instance with m set to their count, and the
     drain and source junction areas and perimeters of each net are summed and
@@ -163,6 +164,155 @@ def merge_fingers(text):
     if inside:
         raise BenchError("netlist ends inside a subcircuit")
     return "\n".join(lines) + "\n"
+
+
+def merge_chains(text):
+    """The netlist with each set of identical series chains of MOS as one chain with m.
+
+    A trim leg is a mirror, a switch and a cascode in series, and its two
+    inner nodes belong to it alone. Legs of one group (the same models, sizes,
+    gates and bulks in the same order between the same two nets) carry the
+    same currents, so they become one leg whose devices have m set to the
+    count. The inner nodes of the others are joined to the kept leg's, their
+    capacitors with them, and the junctions of each position are summed and
+    shared among the m. The kept leg's nodes then carry the legs' summed
+    charge at their mean voltage, which leaves the currents at the chain's
+    ends unchanged up to the spread of the legs' wiring capacitance. A chain
+    node is one that no gate, bulk, port or other element touches and that
+    joins the channels of exactly two devices. Run after merge_fingers.
+    """
+    out, lines, inside = [], [], False
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside, lines = True, [line]
+        elif low.startswith(".ends"):
+            out += _merge_chains_in(lines) + [line]
+            inside = False
+        elif inside:
+            lines.append(line)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _merge_chains_in(lines):
+    ports = set(lines[0].split()[2:])
+    devices, others = [], []
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and len(fields) > 5 and MOS_MODEL.match(fields[5]):
+            values = {}
+            for field in fields[6:]:
+                key, sep, value = field.partition("=")
+                if not sep:
+                    raise BenchError(f"MOS parameter not read: {field} in {fields[0]}")
+                values[key.lower()] = spice_number(value)
+            devices.append({"name": fields[0], "nets": fields[1:5], "model": fields[5], "values": values})
+        else:
+            others.append(line)
+    # nets an element other than a MOS channel or a capacitor touches
+    fixed = set(ports)
+    for device in devices:
+        fixed.update(device["nets"][1::2])
+    for line in others:
+        fields = line.split()
+        if fields and fields[0][0] in "cC":
+            continue
+        if fields and fields[0][0] in "xXrR":
+            fixed.update(field for field in fields[1:] if "=" not in field)
+    channel = {}
+    for index, device in enumerate(devices):
+        for net in (device["nets"][0], device["nets"][2]):
+            channel.setdefault(net, []).append(index)
+    inner = {net for net, users in channel.items()
+             if net not in fixed and len(users) == 2 and users[0] != users[1]}
+
+    # walk each chain from an end net; a device with no inner net is a chain of one
+    seen, chains = set(), []
+    for start, device in enumerate(devices):
+        if start in seen:
+            continue
+        ends = [net for net in (device["nets"][0], device["nets"][2]) if net not in inner]
+        if not ends:
+            continue
+        net, index, chain = ends[0], start, []
+        while True:
+            seen.add(index)
+            drain, source = devices[index]["nets"][0], devices[index]["nets"][2]
+            far = source if drain == net else drain
+            chain.append((index, net, far))
+            if far not in inner:
+                break
+            following = [user for user in channel[far] if user != index]
+            net, index = far, following[0]
+        chains.append(chain)
+
+    def signature(chain):
+        steps = []
+        for index, near, far in chain:
+            device = devices[index]
+            v = device["values"]
+            steps.append((device["model"], device["nets"][1], device["nets"][3],
+                          f"{v['w']:g}", f"{v['l']:g}", f"{v.get('m', 1.0):g}"))
+        return (chain[0][1], tuple(steps), chain[-1][2])
+
+    def reverse(chain):
+        return [(index, far, near) for index, near, far in reversed(chain)]
+
+    groups = {}
+    for chain in chains:
+        if len(chain) < 2:
+            continue
+        forward, backward = signature(chain), signature(reverse(chain))
+        if backward < forward:
+            chain, forward = reverse(chain), backward
+        groups.setdefault(forward, []).append(chain)
+
+    rename, dropped, merged = {}, set(), {}
+    for group in groups.values():
+        if len(group) < 2:
+            continue
+        kept = group[0]
+        for position, (index, near, far) in enumerate(kept):
+            sums = {k: 0.0 for k in JUNCTION}
+            count = 0.0
+            for chain in group:
+                other, other_near, _ = chain[position]
+                v = devices[other]["values"]
+                m = v.get("m", 1.0)
+                count += m
+                # the near side of each chain lies where the kept device's is
+                kept_drain_near = devices[index]["nets"][0] == near
+                other_drain_near = devices[other]["nets"][0] == other_near
+                for k in JUNCTION:
+                    side = k if kept_drain_near == other_drain_near else {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k]
+                    sums[k] += v.get(side, 0.0) * m
+                if chain is not kept:
+                    dropped.add(other)
+                    if position:
+                        rename[other_near] = near
+            merged[index] = (sums, count)
+    result = [lines[0]]
+    for index, device in enumerate(devices):
+        if index in dropped:
+            continue
+        v = dict(device["values"])
+        if index in merged:
+            sums, count = merged[index]
+            v.update({k: sums[k] / count for k in JUNCTION})
+            v["m"] = count
+        params = " ".join(f"{k}={v[k]:.9g}" for k in ("w", "l", *JUNCTION, "m") if k in v)
+        result.append(f"{device['name']} {' '.join(device['nets'])} {device['model']} {params}")
+    for line in others:
+        fields = line.split()
+        if fields and fields[0][0] in "cC" and len(fields) >= 4:
+            a, b = rename.get(fields[1], fields[1]), rename.get(fields[2], fields[2])
+            if a == b:
+                continue
+            line = " ".join([fields[0], a, b, *fields[3:]])
+        result.append(line)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -330,13 +480,16 @@ def vco_lines(modulus, t_step=None, step_to=None):
     ]
 
 
-def loop_transient(t_stop, save, tmax=LOOP_TMAX):
+def loop_transient(t_stop, save, tmax=LOOP_TMAX, state_file=None):
+    """The transient; with state_file, every node goes into that binary raw
+    file as well, for the next run to start from its last point."""
     return [
         LOOP_OPTIONS,
         ".control",
-        "save " + " ".join(save),
+        "save all" if state_file else "save " + " ".join(save),
         f"tran 0.1n {t_stop:.12g} 0 {tmax:.12g}",
         "wrdata loop.txt " + " ".join(save),
+        *([f"write {state_file}"] if state_file else []),
         "rusage traniter tranpoints",
         ".endc",
         ".end",
@@ -344,10 +497,24 @@ def loop_transient(t_stop, save, tmax=LOOP_TMAX):
 
 
 def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to=None,
-              ripple="", tmax=LOOP_TMAX, save=("v(fb)", "v(vtune)"), title="guntra closed loop"):
-    presets = {"vtune": vtune, "xdut.xlf.c1top": vtune, "xvco.phi": phi_ns}
-    presets.update(pfd_idle(header_vdd(header)))
-    ic = " ".join(f"v({node})={value}" for node, value in presets.items())
+              ripple="", tmax=LOOP_TMAX, save=("v(fb)", "v(vtune)"), state=None, state_file=None,
+              title="guntra closed loop"):
+    """The closed loop from the PFD's idle state, or from state (warm_state).
+
+    A state sets every node of the macro. The filter is then moved as a
+    whole to VTUNE = vtune, keeping the drop across R, so that the VCO starts
+    on its lock frequency with the pump's own ripple already in the filter.
+    """
+    presets = pfd_idle(header_vdd(header))
+    if state is None:
+        presets.update({"vtune": vtune, "xdut.xlf.c1top": vtune})
+    else:
+        shift = vtune - state["xdut.xlf.c1top"]
+        presets.update({node: value for node, value in state.items() if node != "xvco.phi"})
+        presets.update({node: state[node] + shift for node in ("vtune", "xdut.xlf.c1top")})
+    presets["xvco.phi"] = phi_ns
+    pairs = [f"v({node})={value:.12g}" for node, value in presets.items()]
+    ic = [".ic " + " ".join(pairs[:6])] + ["+ " + " ".join(pairs[i:i + 6]) for i in range(6, len(pairs), 6)]
     return "\n".join([
         f"* {title}",
         header,
@@ -362,8 +529,8 @@ def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to
         "xbufref refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2",
         *vco_lines(modulus, t_step, step_to),
         "xbuffb fbsrc 0 0 vdrv vdrv fb sky130_fd_sc_hd__buf_2",
-        f".ic {ic}",
-        *loop_transient(t_stop, save, tmax),
+        *ic,
+        *loop_transient(t_stop, save, tmax, state_file),
     ])
 
 
@@ -380,40 +547,89 @@ def fb_edges(data, vdd):
     return measure.crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
 
 
-def preset_run(header, code, modulus, phi, cycles):
-    """FB minus REF at the pins and net filter charge for each pulse after the first."""
+def preset_run(header, code, modulus, phi, cycles, state=None, keep_state=False):
+    """FB minus REF at the pins for each REF edge and the net filter charge of
+    each cycle, with the state at the end when keep_state.
+
+    The run starts 20 ns before a REF edge and ends 20 ns before the edge
+    after its last, the point of the cycle at which every run starts. The
+    charge of a cycle is taken between these quiet points from both
+    capacitor voltages.
+    """
     vdd = header_vdd(header)
     probes = ("v(vtune)", "v(xdut.xlf.c1top)", "v(ref)", "v(fb)")
-    deck = loop_deck(header, code, modulus, T_ALIGN + (cycles - 0.5) * PERIOD, phi,
-                     VTUNE_LOCK[modulus], save=probes, title="guntra phase preset")
+    deck = loop_deck(header, code, modulus, cycles * PERIOD, phi, VTUNE_LOCK[modulus], save=probes,
+                     state=state, state_file="state.raw" if keep_state else None,
+                     title="guntra phase preset")
     run(deck, "phase_preset")
-    data = measure.read_wrdata(Path(signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 8)
+    folder = Path(signoff_env()["SIGNOFF_DIR"])
+    data = measure.read_wrdata(folder / "loop.txt", 8)
     time = data[:, 0]
     ref = measure.crossings(time, data[:, 5], vdd / 2)
     fb = measure.crossings(time, data[:, 7], vdd / 2)
     if len(ref) != cycles or len(fb) != cycles:
         raise BenchError(f"phase preset run: {len(ref)} REF and {len(fb)} FB edges in {cycles} cycles")
-    quiet = T_ALIGN - 0.1 * PERIOD + np.arange(1, cycles) * PERIOD
+    quiet = np.arange(cycles + 1) * PERIOD
     charge = (C1_NOMINAL * np.interp(quiet, time, data[:, 3])
               + C2_NOMINAL * np.interp(quiet, time, data[:, 1]))
-    offset = fb - ref
-    return offset[0], offset[1:cycles - 1], np.diff(charge)
+    end = read_state(folder / "state.raw", quiet[-1]) if keep_state else None
+    return fb - ref, np.diff(charge), end
 
 
-def calibrate_phase(header, code, modulus, cycles=4, spread=0.2):
-    """Preset of the VCO phase for zero net pump charge per cycle at the lock point.
+def read_state(path, t_end):
+    """Node voltages of the macro and the VCO phase at the last point of an
+    ngspice binary raw file, which must lie at t_end."""
+    blob = Path(path).read_bytes()
+    head, sep, data = blob.partition(b"Binary:\n")
+    if not sep:
+        raise BenchError(f"{path}: no binary raw data")
+    text = head.decode("ascii", "replace")
+    found = re.search(r"No\. Variables:\s*(\d+)", text)
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t\S+", text)
+    if not found or len(names) != int(found.group(1)) or names[0] != "time":
+        raise BenchError(f"{path}: variable list not read")
+    table = np.frombuffer(data, dtype="<f8")
+    if table.size == 0 or table.size % len(names):
+        raise BenchError(f"{path}: {table.size} values for {len(names)} variables")
+    last = table.reshape(-1, len(names))[-1]
+    if abs(last[0] - t_end) > 1e-12:
+        raise BenchError(f"{path}: ends at {last[0]:.6g} s, not {t_end:.6g} s")
+    state = {}
+    for name, value in zip(names, last):
+        node = re.fullmatch(r"v\((xdut\.[^)#]+|vtune|atest|xvco\.phi)\)", name, re.I)
+        if node:
+            state[node.group(1).lower()] = float(value)
+    for node in ("vtune", "xdut.xlf.c1top", "xvco.phi"):
+        if node not in state:
+            raise BenchError(f"{path}: node {node} not in the state")
+    return state
 
-    Two short runs start 200 ps apart. Each cycle's net charge into the filter
-    (from both capacitor voltages) is paired with that cycle's FB minus REF
-    time at the pins, and the line through the pairs gives the static offset
-    at which the charge is zero. A third run from there refines it. The offset
-    comes from buffer, PFD and pump mismatch and charge injection (about
-    -160 ps at tt), and an error of 3 ps is already 1 ppm.
+
+def calibrate_phase(header, code, modulus, cycles=4, spread=0.2, warm=6):
+    """Start state and VCO phase preset for zero net pump charge per cycle.
+
+    The pump's gate edges pull its bias lines: VBPC rises and VBNC falls by
+    about 10 mV within 4 us of the first pulse (fast_hot), and meanwhile the
+    net charge per cycle moves by 0.05 fC a cycle. A loop started from the
+    idle PFD and the DC bias drifted over 1 ppm in its first ten cycles for
+    that alone, so every loop run starts from a state taken after WARM
+    cycles of pulses.
+
+    The first warm run, from the idle PFD at no preset, gives the bias lines
+    their state. From it two short runs start 200 ps apart; each cycle's net
+    charge into the filter is paired with that cycle's FB minus REF time at
+    the pins, and the line through the pairs gives the offset at which the
+    charge is zero. The second warm run, from the same state at that preset,
+    settles the filter's ripple too, and its own cycles correct the preset
+    once more. The offset comes from buffer, PFD and pump mismatch and charge
+    injection (about -160 ps at tt), and an error of 3 ps is already 1 ppm.
+    Returns the preset in ns and the state to start from.
     """
+    _, _, state = preset_run(header, code, modulus, 0.0, warm, keep_state=True)
     starts, offsets, charges = [], [], []
     for phi in (0.0, spread):
-        start, offset, charge = preset_run(header, code, modulus, phi, cycles)
-        starts.append(start + phi * 1e-9)
+        offset, charge, _ = preset_run(header, code, modulus, phi, cycles, state)
+        starts.append(offset[0] + phi * 1e-9)
         offsets.extend(offset)
         charges.extend(charge)
     slope, intercept = np.polyfit(offsets, charges, 1)
@@ -422,6 +638,7 @@ def calibrate_phase(header, code, modulus, cycles=4, spread=0.2):
 
     # a later FB edge comes from a smaller phase preset
     phi = (np.mean(starts) + intercept / slope) * 1e9
-    start, offset, charge = preset_run(header, code, modulus, phi, cycles)
-    balance = offset[0] - charge[0] / slope
-    return phi + (start - balance) * 1e9
+    offset, charge, end = preset_run(header, code, modulus, phi, warm, state, keep_state=True)
+    # the last cycles, where the ripple has settled, give the zero-charge offset
+    balance = np.mean(offset[-2:] - charge[-2:] / slope)
+    return end["xvco.phi"] + (offset[-1] - balance) * 1e9, end

@@ -32,14 +32,15 @@ def main():
     header = rig.header_at()
     vdd = rig.header_vdd(header)
     code, _ = rig.production_code()
-    phi = rig.calibrate_phase(header, code, 858)
+    phi, state = rig.calibrate_phase(header, code, 858)
 
     quiet_start = T_ALIGN + 1.9 * PERIOD
     ripple_start = quiet_start + QUIET_CYCLES * PERIOD
     stop = ripple_start + RIPPLE_CYCLES * PERIOD
     square, gate = ripple_source(ripple_start, vdd)
     deck = rig.loop_deck(header, code, 858, stop, phi, rig.VTUNE_LOCK[858],
-                         ripple="0", save=("v(vtune)", "v(vdd)"), title="guntra supply ripple")
+                         ripple="0", save=("v(vtune)", "v(vdd)"), state=state,
+                         title="guntra supply ripple")
     deck = deck.replace(
         "vsupply supply 0 0",
         "\n".join([

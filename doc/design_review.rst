@@ -54,7 +54,7 @@ The findings are listed in the order of the review, most serious first.
      - Superseded by S3: the mirror devices conduct all the time and the
        current is steered at the cascode sources, so no node floats.
      - ``cp_charge`` (charge per pulse); ``supply_quiet`` (pending at
-       2.40 mV, fast_hot)
+       2.06 mV, fast_hot, extracted)
    * - R5
      - The turn-on kick of the source node moves the shared PMOS gate and
        lowers the slope at short errors.
@@ -128,7 +128,7 @@ The findings are listed in the order of the review, most serious first.
        cycle and cross the whole pump pulse over 25 cycles. At tt the
        supply bench read 2.41 mV with the ripple locked to REF (20.00 ns)
        and 4.46 mV with it sliding, so the case holds.
-     - ``supply_ripple`` (pending at 3.38 mV, fast_hot)
+     - ``supply_ripple`` (pending at 4.03 mV, slow_cold, extracted)
    * - S3
      - Switched-off current sources lose their node voltages and recover
        too slowly (Cgs/gm of 32 ns) for the 1.5 to 5 ns pulses.
@@ -164,27 +164,31 @@ runs that doc/failures.rst and the README name.
      - The DOWN switches stay in saturation: their gates rise only to a rail
        vgh one switch Vgs above 0.38 V, made from a quarter of Icp in a poly
        resistor, so k2 holds 0.38 V in both states (doc/failures.rst 1.4).
-     - ``cp_charge`` at OUT 0.4, 0.8 and 1.2 V at every corner: 2.76 fC at
+     - ``cp_charge`` at OUT 0.4, 0.8 and 1.2 V at every corner: 3.10 fC at
        most, extracted pump
    * - C2
      - Locked VTUNE dips 2.2 mV for the reset pulse at fast_hot, from the UP
        output cascode's gate kick.
      - breaks supply_ripple; supply_quiet
-     - A 1.2 um MIM from the DOWN output switch gate to OUT gives the kick
-       back (doc/failures.rst 1.6). Not enough: in lock UP leads DN by
-       90 ps, and at slow_cold both DOWN switches are off for about 1 ns
-       at each REF edge (doc/failures.rst 1.7).
-     - ``supply_quiet`` and ``supply_ripple``: missed, 3.76 and 5.65 mV at
-       slow_cold extracted, pending; ``doc/plots/vtune_cycle.png``
+     - A MIM from the DOWN output switch gate to OUT gave the kick back
+       (doc/failures.rst 1.6), but at slow_cold both DOWN switches were off
+       for about 1 ns at each REF edge (1.7). The switch drivers' pull-ups
+       now sit in a well at vgh, and the MIM is gone, because the kick
+       offsets the DOWN current's later arrival at slow_cold (1.8). Not
+       enough: the DOWN path still turns on about 0.3 ns after the UP path.
+     - ``supply_quiet`` and ``supply_ripple``: missed, 2.06 mV (fast_hot)
+       and 4.03 mV (slow_cold) extracted, pending; ``doc/plots/vtune_cycle.png``
    * - C3
      - Lock transient 503 to 579 s of CPU a corner before extraction.
      - CI time
-     - Parallel fingers merged in the closed-loop benches, and a 10 ns step
-       limit with a step guard ahead of each FB edge; chgtol=1e-13 was tried
-       and put back (doc/failures.rst 4.6). Not yet met: 477 s at tt and
-       555 s at slow_cold, and the fast_hot preset check fails.
-     - the lock bench's printed CPU time, in the README (pending);
-       ``tests/test_vcodiv.py`` (FB edges within 1 ps of the exact solution)
+     - The closed-loop benches merge parallel fingers and identical trim
+       legs into instances with m, and run with a 10 ns step limit and a
+       step guard ahead of each FB edge; chgtol=1e-13 was tried and put back
+       (doc/failures.rst 4.6 and 4.8). The merged netlist moves the FB
+       edges by 0.1 ps over 10 us.
+     - the lock bench's printed CPU time, in the README;
+       ``tests/test_vcodiv.py`` (FB edges within 1 ps of the exact solution);
+       ``tests/test_rig.py`` (the merges)
    * - L1
      - A long DOWN steering node shielded by VDD couples supply ripple into
        OUT.
@@ -197,9 +201,11 @@ runs that doc/failures.rst and the README name.
    * - L2
      - OUT's capacitance to VDD had no budget (35 to 50 fF estimated).
      - breaks supply_ripple
-     - The compensation is a MIM to a gate node, not a device in the
-       n-well. The pump's extraction gives about 9.4 fF from OUT to nodes
-       that follow VDD with UP off, inside the 25 fF budget.
+     - OUT's only device in the n-well is the UP output cascode's drain,
+       and OUT runs outside the well and the MIMs. The pump's extraction
+       gives 3.4 fF of wiring from OUT to nodes that follow VDD with UP off
+       (2.1 fF to a, 0.8 fF to guo, 0.4 fF to VDD); the cascode's drain
+       junction and overlap are in its model.
      - ``supply_ripple`` on the extracted blocks
    * - L3
      - Ripple at exactly 25 times REF meets every reset pulse at one phase.
@@ -219,8 +225,9 @@ runs that doc/failures.rst and the README name.
      - A lock preset from the schematic would not start the extracted loop
        locked.
      - lock rows fail
-     - Already handled: the preset comes from short runs on the bench's own
-       netlist and corner. The tt lock with the extracted blocks settles in
-       63.75 us and slow_cold in 78.25 us; at fast_hot the preset leaves the
-       pre-step frequency 1.09 ppm off (pending).
+     - The preset comes from short runs on the bench's own netlist and
+       corner, and from a warm state, because the pump's bias lines settle
+       over about 4 us (doc/failures.rst 4.7). With the extracted blocks the
+       lock settles in 63.75, 78.25 and 48.75 us at tt, slow_cold and
+       fast_hot.
      - ``lock``

@@ -191,10 +191,43 @@ the netlist edited in place (the same runs as above otherwise):
   0.3): 3.45 and 3.57 mV. Neither closes the gap, because the pull-up
   current, not the pull-down, sets it.
 
-The fix left open is a faster rise of the switch gates to vgh: the pull-up
+The fix left open was a faster rise of the switch gates to vgh: the pull-up
 PMOS in a well of their own tied to vgh, which returns their threshold to
 that without body bias, or a gate rail that the drivers do not have to
-reach through a weak device. Both rows stay pending.
+reach through a weak device. Section 1.8 takes the first.
+
+1.8 Switch drivers in a well at vgh, and the kick left uncompensated
+--------------------------------------------------------------------
+
+The DOWN band's n-well, which holds only the four pull-ups of the NOR and
+NAND, is now tied to vgh by its tap in place of VDD. On the extracted
+netlist of the slow_cold supply run, edited in place, the output switch
+gate then rose in about 0.5 ns in place of 0.8 ns, k2 dipped to 0.21 V in
+place of 0.19 V, and quiet fell from 3.76 to 3.31 mV. The gap does not
+close: the DOWN current still reaches OUT about 0.3 ns after the UP current.
+
+With the faster gate the compensating MIM was moved and resized on the same
+edited netlists (quiet and ripple in mV at tt, slow_cold and fast_hot):
+
+* 1.2 um MIM from the UP dump gate gud, which moves with the UP gate
+  without delay: 1.94 / 3.65, 2.97 / 5.14, 1.73 / 3.19.
+* 1.0 um from gud: 1.74 / 3.42, 2.64 / 4.72, 1.69 / 3.31.
+* 0.9 um from gud: 1.65 / 3.48, 2.49 / 4.53, 1.69 / 3.40.
+* No MIM: 1.84 / 3.85, 1.66 / 4.02, 2.07 / 3.85.
+* Slower DOWN driver pull-downs (L 1.0 and 2.0 um) with the 1.2 um MIM from
+  gud: 3.14 and 3.43 mV quiet at slow_cold.
+
+At slow_cold the UP kick, about 5 fC taken from OUT as UP turns on, offsets
+the charge that UP delivers before the DOWN current arrives, so cancelling
+the kick makes the slow corner worse. With no MIM the worst corner is
+lowest, and that is the committed pump. Drawn and extracted (``signoff sim
+signoff/guntra.toml supply --corner tt,slow_cold,fast_hot``, with the bench
+options of section 4.7) it reads quiet 1.84, 1.66 and 2.06 mV and ripple
+3.84, 4.03 and 3.84 mV at tt, slow_cold and fast_hot, against 1.5 and 3 mV.
+``cp_charge`` reads 3.10 fC at most (slow_cold, OUT 1.2 V). Both supply rows
+stay pending. What is left is the DOWN path's turn-on delay against the UP
+path's at each corner; matching the two paths' delays over the corners is
+not yet designed.
 
 2. Bias
 =======
@@ -310,7 +343,46 @@ Two changes were tried:
   second refining preset run 1.01 and 1.18 ppm off at tt and fast_hot, over
   the 1 ppm the lock bench accepts. chgtol was put back to its default.
 
-With merging alone the lock transient took 477 s at tt and 555 s at slow_cold,
-and fast_hot stopped 1.09 ppm off at its preset check; both items stay pending. The bench VCO alone
-places its FB edges within 0.11 ps of the exact solution under the loop
-options (``tests/test_vcodiv.py``).
+With merging alone the lock transient took 477 s at tt and 555 s at
+slow_cold, and fast_hot stopped 1.09 ppm off at its preset check (sections
+4.7 and 4.8 close both). The bench VCO alone places its FB edges within
+0.11 ps of the exact solution under the loop options (``tests/test_vcodiv.py``).
+
+4.7 Pre-step drift from the pump's bias lines
+---------------------------------------------
+
+At fast_hot the FB edges of the lock run drifted 5 ps over the ten cycles
+before the step, 1.09 ppm against the 1 ppm the bench accepts, although the
+phase preset balanced the charge of the first cycles. A 6 us run of the
+preset deck with the bias nodes saved showed why: the pump's gate edges pull
+its bias lines, VBPC rises 9.5 mV and VBNC falls 10.4 mV with a time
+constant of about 1.3 us, and the net charge per cycle moved by 0.05 fC a
+cycle while they settled, at a fixed phase. The preset, measured over the
+first four cycles, could not see that.
+
+Every closed-loop run now starts from a warm state (``calibrate_phase`` in
+``bench/rig.py``): a first run of six cycles from the idle PFD gives every
+node of the macro its state 20 ns before a REF edge; the two preset runs
+start from it; a second warm run at the fitted preset settles the filter's
+ripple, and its last two cycles correct the preset. The filter is moved as a
+whole to the lock voltage, keeping the drop across R. The fast_hot lock then
+started 0.38 ppm off and settled in 48.75 us (``signoff sim
+signoff/guntra.toml lock --corner fast_hot``); the supply figures moved by
+less than 0.01 mV.
+
+4.8 Trim legs merged in the closed-loop benches
+-----------------------------------------------
+
+A 10 us lock piece at fast_hot spent 14.4 of its 20.4 s in device loading,
+and 120 of the 246 MOS instances left after merging fingers were the trim
+bank's legs: a unit, a switch and a cascode in series, whose inner nodes
+belong to their leg alone. Legs of one group carry the same current, so the
+closed-loop benches now join each set of identical series chains into one
+chain with m (``merge_chains`` in ``bench/rig.py``; ``tests/test_rig.py``),
+their inner nodes' capacitors moved onto the kept leg. The trim bank falls
+to 15 instances; over the same 10 us the FB edges moved by 0.05 ps at most
+and VTUNE by 1.9 uV, and the CPU time fell from 20.4 to 12.6 s. The lock
+transients then took 158, 180 and 153 s of CPU at tt, slow_cold and
+fast_hot, three corners together on a machine running five other ngspice
+runs, with the settling times unchanged (``signoff sim signoff/guntra.toml
+lock --corner tt,slow_cold,fast_hot``).

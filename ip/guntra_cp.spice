@@ -34,13 +34,13 @@ xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   a
 xpud     VSS     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 
-* The output cascode's gate overlap takes 8 fC from OUT as UP turns on and
-* returns it as UP turns off, 2.6 mV on C2 for the length of the reset pulse.
-* In lock the DOWN switch gate rises and falls with it, from VSS to vgh, a
-* swing within 3% of VDD less VBPC at every corner, so a capacitor from that
-* gate to OUT gives the charge back as it is taken. It couples OUT to a node
-* that rests at VSS, not to one that follows VDD.
-xcko     OUT     gdo     sky130_fd_pr__cap_mim_m3_1   w=1.2 l=1.2                                                       $ 3.6 fF with xndo's own overlap
+* The output cascode's gate overlap takes about 5 fC from OUT as UP turns on
+* and returns it as UP turns off. It is left uncompensated: in lock the DOWN
+* current reaches OUT about 0.3 ns after the UP current at slow_cold, and the
+* kick offsets that lead. A MIM from the DOWN or the UP dump gate to OUT that
+* cancelled the kick left the locked VTUNE ripple larger at slow_cold (2.5 to
+* 3.3 mV against 1.7 mV) for at most 0.4 mV less at tt and fast_hot
+* (doc/failures.rst 1.8).
 
 *------------------------------------------------------------------------------
 * DOWN sink, static cascode and steering switches
@@ -87,13 +87,17 @@ xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  a
 * DOWN switch drivers
 *------------------------------------------------------------------------------
 * NOR and NAND from vgh. Pull-ups several times the pull-downs make the DOWN
-* switches overlap at each crossover, so k2 stays put.
-xgop1    gop     DNB     vgh     VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
-xgop2    gdo     TEST    gop     VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
+* switches overlap at each crossover, so k2 stays put. The pull-ups sit in an
+* n-well of their own tied to vgh: with the well at VDD the body effect left
+* them about 0.17 V of overdrive at slow_cold, the output switch gate rose in
+* 0.8 ns while the dump switch gate fell in 0.2 ns, both switches were off
+* together and k2 dipped 150 mV at every REF edge.
+xgop1    gop     DNB     vgh     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
+xgop2    gdo     TEST    gop     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
 xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ weak pull-down, make before break
 xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ as xgon1
-xgdp1    gdd     DN      vgh     VDD  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ NAND, 2 fF switch gate in 0.2 ns
-xgdp2    gdd     testb   vgh     VDD  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ as xgdp1
+xgdp1    gdd     DN      vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ NAND, 2 fF switch gate in 0.2 ns
+xgdp2    gdd     testb   vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ as xgdp1
 xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
 xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
 

@@ -1042,14 +1042,15 @@ def guntra_cp():
         pad_drop(cell, li, up_tracks[net])
         up_reach[net].append(middle(li))
 
-    # Band taps and the links left of the bands: the DOWN n-tap to its VDD
-    # track, the shared p-tap to the DOWN ring, TEST and testb across
-    links = dict(zip(["VDD", "VSS", "TEST", "testb"], [snap(min(up_x, down_x) - 0.3 - 0.5 * i) for i in range(4)]))
-    down_tap = (links["VDD"] - 0.13, plan["down_tap"], down_end, plan["down_tap"] + TAP_WIDTH)
+    # Band taps and the links left of the bands: the DOWN n-tap to the vgh
+    # track, for the switch drivers' pull-ups sit in a well of their own at
+    # vgh; the shared p-tap to the DOWN ring; TEST and testb across
+    links = dict(zip(["well", "VSS", "TEST", "testb"], [snap(min(up_x, down_x) - 0.3 - 0.5 * i) for i in range(4)]))
+    down_tap = (links["well"] - 0.13, plan["down_tap"], down_end, plan["down_tap"] + TAP_WIDTH)
     tap_strip(cell, down_tap, kind="n")
     tap_strip(cell, (links["VSS"] - 0.13, plan["shared_tap"], up_end, plan["shared_tap"] + TAP_WIDTH))
-    drop(cell, links["VDD"], level((down_tap[1], down_tap[3])), down_tracks["VDD"])
-    down_reach["VDD"].append(links["VDD"])
+    drop(cell, links["well"], level((down_tap[1], down_tap[3])), down_tracks["vgh"])
+    down_reach["vgh"].append(links["well"])
     rect(cell, "met1", links["VSS"] - STUB / 2, down_ring[3] - TAP_WIDTH, links["VSS"] + STUB / 2, shared)
     for net in ("TEST", "testb"):
         riser(cell, links[net], up_tracks[net], down_tracks[net], [up_tracks[net], down_tracks[net]])
@@ -1141,14 +1142,6 @@ def guntra_cp():
         pad_drop(cell, li, down_tracks[net])
         down_reach[net].append(middle(li))
 
-    # xcko's bottom plate drops onto the gdo stub, and its top plate reaches
-    # over to OUT's column.
-    ko_bottom, ko_plate = mim(cell, snap(out_x - 3.0), snap(n_top + 1.2), DEVICES["xcko"]["w"], DEVICES["xcko"]["l"])
-    gdo_x = middle(sw_pads[1][0])
-    rect(cell, "met3", gdo_x - 0.4, n_top + 0.3, ko_bottom[2], ko_bottom[3])
-    via(cell, gdo_x, snap(n_top + 0.65), "met1", "met3")
-    wire(cell, "met4", [(middle(ko_plate), level(ko_plate)), (out_x, level(ko_plate))], 0.5)
-    via(cell, out_x, level(ko_plate), "met1", "met4")
 
     # Switch-rail resistor and its replica switch
     length = DEVICES["xghr"]["l"] / RESISTOR_UNITS

@@ -52,3 +52,38 @@ def test_unread_lines_refused():
         rig.merge_fingers(CASE.replace("X1 s g a VSS", "+ X1 s g a VSS"))
     with pytest.raises(rig.BenchError):
         rig.merge_fingers(CASE.replace(".ends pair", ""))
+
+
+CHAINS = (ROOT / "tests/cases/chains.spice").read_text()
+
+
+def test_identical_legs_become_one_leg_with_m():
+    text = rig.merge_chains(rig.merge_fingers(CHAINS))
+    merged = devices(text)
+    # the t0 legs (X0 to X2 and X5 to X3) are one; the t1 leg and the legs
+    # whose inner node a gate or a resistor touches stay as they are
+    assert sorted(merged) == ["X0", "X1", "X10", "X11", "X12", "X2", "X6", "X7", "X8", "X9"]
+    for name in ("X0", "X1", "X2"):
+        assert merged[name][1]["m"] == "2"
+    for name in ("X6", "X7", "X8", "X9", "X10", "X11", "X12"):
+        assert merged[name][1]["m"] == "1"
+    # the reversed leg's junctions land on the same sides
+    nodes, values = merged["X2"]
+    assert nodes == ["out", "vc", "m1", "VSS"]
+    assert float(values["ad"]) == pytest.approx(0.12) and float(values["as"]) == pytest.approx(0.06)
+    nodes, values = merged["X0"]
+    assert float(values["ad"]) == pytest.approx(0.33) and float(values["ps"]) == pytest.approx(4.6)
+
+
+def test_inner_nodes_joined_with_their_capacitors():
+    text = rig.merge_chains(rig.merge_fingers(CHAINS))
+    assert "C0 m1 VSS 0.5f" in text
+    assert "C1 m1 VSS 0.7f" in text
+    assert "C2 " not in text          # m1 to m2 is now a node to itself
+    assert "C3 n1 out 0.1f" in text
+    assert "X13 r1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=50" in text
+
+
+def test_chain_merge_refuses_unread_parameters():
+    with pytest.raises(rig.BenchError):
+        rig.merge_chains(CHAINS.replace("w=0.42 l=0.15\nX2", "w=0.42 l=0.15 nf\nX2"))

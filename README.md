@@ -140,9 +140,13 @@ The repository is laid out as follows.
 Closed-loop benches first run the production trim at 27 C and 1.8 V on their own process,
 resistor and capacitor corner, then simulate at the corner's supply and temperature with
 that code. REF and FB reach the macro through `sky130_fd_sc_hd__buf_2` from sources with
-0.2 ns edges and 50 Ohm, and VTUNE carries the VCO port's 0.5 pF. The lock bench starts
-locked: VTUNE, the C1 node and the PFD state are preset, and the VCO phase is preset to
-the loop's static offset, found from three short runs at the same corner. The trim bench
+0.2 ns edges and 50 Ohm, and VTUNE carries the VCO port's 0.5 pF. The closed-loop benches
+start locked, from a warm state: a six-cycle run from the idle PFD gives every node of the
+macro, its bias lines among them, the state it has after a few microseconds of pulses; the
+VCO phase is then preset to the loop's static offset from two short runs from that state,
+and a second warm run at that preset settles the filter's ripple and refines the preset
+(doc/failures.rst 4.7). They simulate the extraction with its parallel fingers and its
+identical trim legs merged into instances with m (4.6, 4.8). The trim bench
 reads ATEST at every code in TEST mode, picks the code with `guntra/trim.py`, then measures
 static UP and DOWN through the PFD and R at 1 MHz. Its runs share one netlist, so a
 mismatch sample draws the same devices in each. The supply
