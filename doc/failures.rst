@@ -229,6 +229,15 @@ stay pending. What is left is the DOWN path's turn-on delay against the UP
 path's at each corner; matching the two paths' delays over the corners is
 not yet designed.
 
+Under ripple (the same fast_hot run, the 25 cycles with ripple read one by
+one), VTUNE follows each 100 mV supply step by about 0.33 mV, which is the
+OUT to VDD coupling of L2 in doc/design_review.rst, and each pulse leaves a
+step of up to 0.6 mV either way, depending on the supply level at the REF
+edge. The peak-to-peak of a cycle moves from 1.85 to 2.97 mV as the ripple
+phase slides over the pulse, so the pump's net charge per pulse follows the
+supply level at the edge, by up to about 2 fC either way over the 100 mV
+peak-to-peak ripple. Which node carries that is not yet found.
+
 2. Bias
 =======
 

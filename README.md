@@ -33,48 +33,46 @@ drawn by `layout/guntra_layout.py`, and every bench of `signoff/guntra.toml` sim
 their Magic extractions; the PFD, the filter and the kit buffers on REF and FB are
 schematics. Each drawn block also passes DRC, LVS and its own rows in its own
 configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
-figures below are from `signoff run signoff/guntra.toml` of commit a71373a, which has
-the same circuits and layout as this one, except the lock rows, which are from
-`signoff sim signoff/guntra.toml lock --corner tt,slow_cold,fast_hot` of commit 47bf408.
-The closed-loop benches changed in between (merged fingers, a 10 ns step limit and a step
-guard; doc/failures.rst 4.6), so the supply and power figures are from the earlier bench
-options; the supply decks of that run, re-run with merged fingers, a 10 ns step limit and
-chgtol=1e-13, read within 0.03 mV of them. "Extracted" means the drawn blocks extracted and the
-others as schematics. None comes from the loop model, which is not built yet.
+figures below are from `signoff run signoff/guntra.toml -j 8` of commit 7954da4, which has
+the same circuits, layout and benches as this one. "Extracted" means the drawn blocks
+extracted and the others as schematics. None comes from the loop model, which is not
+built yet.
 
 | Row | Figure | Limit | Corners | Result | Netlist | Status |
 |---|---|---|---|---|---|---|
 | updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.42 % (fast_hot) | extracted | met |
-| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 1.00 % (sample 1) | extracted | met |
-| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 2.91 % (slow_cold) | extracted | met |
-| cp_charge | UP minus DOWN charge per 2 ns pulse, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 2.76 fC (slow_cold, OUT 1.2 V) | extracted | met |
+| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 0.81 % (sample 4) | extracted | met |
+| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 3.12 % (fast_hot) | extracted | met |
+| cp_charge | UP minus DOWN charge per 2 ns pulse, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 3.10 fC (slow_cold, OUT 1.2 V) | extracted | met |
 | cp_leak | OUT leakage, both sources off, OUT 0.4 to 1.2 V | 100 pA max | all three | 2.55 pA (fast_hot) | extracted | met |
 | trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.79 % (slow_cold) | extracted | met |
-| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.47 % (sample 5) | extracted | met |
+| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.98 % (sample 1) | extracted | met |
 | trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.71 % (slow_cold, -40 C, 1.62 V) | extracted | met |
 | pretrim_spread | Icp times R at code 7 | printed | all three | -10.2 to +8.9 % | extracted | stretch |
 | lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 63.75 us | extracted | met |
-| lock | same | 100 us max | all three | 63.75 / 78.25 us (tt / slow_cold); fast_hot not measured | extracted | pending |
-| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 4.43 / 5.65 / 4.37 mV (tt / slow_cold / fast_hot) | extracted | pending |
-| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 2.96 / 3.76 / 2.84 mV | extracted | pending |
+| lock | same | 100 us max | all three | 63.75 / 78.25 / 48.75 us (tt / slow_cold / fast_hot) | extracted | met |
+| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 3.84 / 4.03 / 3.84 mV (tt / slow_cold / fast_hot) | extracted | pending |
+| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 1.84 / 1.66 / 2.06 mV | extracted | pending |
 | power | locked, VDD and IBIAS | 220 uW max | tt | 105.2 uW | extracted | met |
 | pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | schematic (PFD) | met |
 | pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | schematic (PFD) | met |
 
-The two supply rows are missed, mostly at slow_cold: the DOWN switch gates rise from
-their rail through PMOS devices with little overdrive there, both switches are off for
-about 1 ns at each REF edge, and VTUNE rises 2 mV (doc/failures.rst 1.6 and 1.7, with the
-attempts made). They stay in `signoff/pending` with their figures. The plot below is the
-locked VTUNE over one reference cycle at fast_hot, the first cut against the drawn pump.
+The two supply rows are missed. In lock the DOWN current reaches OUT about 0.3 ns after
+the UP current at each REF edge, and the UP output cascode's gate kick is left
+uncompensated, because cancelling it made slow_cold worse; under ripple the pump's net
+charge per pulse also follows the supply level at the edge (doc/failures.rst 1.6 to 1.8,
+with the attempts made). They stay in `signoff/pending` with their figures. The plot below
+is the locked VTUNE over one reference cycle at fast_hot: the first cut, the first drawn
+pump, and this pump, each trace naming its run.
 
 ![locked VTUNE over one reference cycle](doc/plots/vtune_cycle.png)
 
 The rows pm, model_lock_tt, phase_noise, ref_spur and the agreement goal need the loop
 model, and ctrl_bench, ctrl_reset and the flow rows need the control logic. Neither is
 built yet. Everything not met or not built is listed with its reason in `signoff/pending`,
-which CI prints. The crossing corners of the specification's ranges were run once by
-`make crossings`, outside CI, with the pump still a schematic (doc/crossings.rst); every
-figure met its rows there, and the record is to be made again on the extracted pump.
+which CI prints. The crossing corners of the specification's ranges were run by
+`make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
+(doc/crossings.rst): all 44 figures met their rows.
 
 The lock plot below is from `make lock` of the first cut (schematic, tt). VTUNE moves from
 0.72 V to 0.88 V and the divided-clock frequency, averaged over ten reference cycles, is
@@ -155,11 +153,10 @@ whole pump pulse within 20 cycles.
 
 ## 6. Notes on CI time
 
-The lock transient is the longest run. With the extracted blocks it took 477 s at tt and
-555 s at slow_cold of CPU on one thread (the lock bench's printed figure, three corners
-running together); fast_hot stopped at its preset check; the budget is 8 minutes a
-corner, so this stays pending. Inside the `signoff run` of `.ci/run` of commit f336372, with
-the other benches beside it on 8 cores, the same runs took 1011 s (tt) and 1093 s (slow_cold),
-with the same iteration counts. The closed-loop benches merge the extraction's parallel
-fingers for this (doc/failures.rst 4.6). That `.ci/run` took 34 minutes on 8 cores and ended
-SIGNOFF OPEN for `signoff/guntra.toml` and SIGNOFF PASS for the three drawn blocks.
+The lock transient is the longest run. With the extracted blocks it took 160, 183 and
+153 s of CPU on one thread at tt, slow_cold and fast_hot (the lock bench's printed figure,
+in the `signoff run signoff/guntra.toml -j 8` of commit 7954da4, with the other benches
+beside it), against a budget of 8 minutes a corner. The closed-loop benches merge the
+extraction's parallel fingers and its identical trim legs for this (doc/failures.rst 4.6
+and 4.8); over 10 us the two merges moved the FB edges by at most 0.1 ps and 0.05 ps. That
+run's spec stage took 380 s.
