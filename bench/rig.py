@@ -499,7 +499,7 @@ def loop_transient(t_stop, save, tmax=LOOP_TMAX, state_file=None):
 def loop_deck(header, code, modulus, t_stop, phi_ns, vtune, t_step=None, step_to=None,
               ripple="", tmax=LOOP_TMAX, save=("v(fb)", "v(vtune)"), state=None, state_file=None,
               title="guntra closed loop"):
-    """The closed loop from the PFD's idle state, or from state (warm_state).
+    """The closed loop from the PFD's idle state, or from a state of calibrate_phase.
 
     A state sets every node of the macro. The filter is then moved as a
     whole to VTUNE = vtune, keeping the drop across R, so that the VCO starts
