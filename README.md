@@ -159,4 +159,8 @@ in the `signoff run signoff/guntra.toml -j 8` of commit 7954da4, with the other 
 beside it), against a budget of 8 minutes a corner. The closed-loop benches merge the
 extraction's parallel fingers and its identical trim legs for this (doc/failures.rst 4.6
 and 4.8); over 10 us the two merges moved the FB edges by at most 0.1 ps and 0.05 ps. That
-run's spec stage took 380 s.
+run's spec stage took 380 s. `.ci/run` on a clean clone of commit b6375f6, with an empty
+HOME, took 8 minutes 16 s on 8 cores and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
+(the rows in `signoff/pending`), SIGNOFF PASS for the three drawn blocks, and both planted
+faults caught. Its lock transients took 171, 183 and 156 s of CPU, with the same iteration
+counts as above.
