@@ -204,8 +204,10 @@ runs that doc/failures.rst and the README name.
      - OUT's only device in the n-well is the UP output cascode's drain,
        and OUT runs outside the well and the MIMs. The pump's extraction
        gives 3.4 fF of wiring from OUT to nodes that follow VDD with UP off
-       (2.1 fF to a, 0.8 fF to guo, 0.4 fF to VDD); the cascode's drain
-       junction and overlap are in its model.
+       (2.1 fF to a, 0.8 fF to guo, 0.4 fF to VDD; the tt supply run of
+       ``signoff sim``, commit b15961e); the cascode's drain junction and
+       overlap are in its model. Under ripple VTUNE follows each supply
+       step by 0.33 mV (doc/failures.rst 1.8).
      - ``supply_ripple`` on the extracted blocks
    * - L3
      - Ripple at exactly 25 times REF meets every reset pulse at one phase.

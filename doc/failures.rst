@@ -138,7 +138,8 @@ and it moves 4 mV.
 The UP gate drivers had equal pull-up and pull-down, so both UP cascodes were
 off at each crossover and node a rose 30 mV. Their pull-downs are now three
 times their pull-ups, and the DOWN drivers have strong pull-ups and weak
-pull-downs, so each pair of steering devices overlaps at its crossover.
+pull-downs, so that each pair of steering devices overlaps at its crossover.
+At slow_cold the DOWN pair still does not (sections 1.7 and 1.8).
 
 1.6 VTUNE dip at each reference edge
 ------------------------------------
@@ -162,8 +163,8 @@ The supply bench read quiet 2.34, 2.92 and 2.12 mV and ripple 3.60, 4.45 and
 and 2.84 mV and ripple 4.43, 5.65 and 4.37 mV with the drawn pump extracted
 (``signoff run`` of commit a71373a). The half-width cascode had read quiet
 1.25 mV and ripple 3.07 mV at fast_hot (schematic). ``doc/plots/vtune_cycle.png``
-shows the locked VTUNE over one reference cycle at fast_hot, first cut
-against the drawn pump.
+shows the locked VTUNE over one reference cycle at fast_hot: the first cut,
+the drawn pump of commit a71373a and the pump of section 1.8.
 
 1.7 DOWN switch turn-on gap at slow_cold
 ---------------------------------------
@@ -201,7 +202,8 @@ reach through a weak device. Section 1.8 takes the first.
 
 The DOWN band's n-well, which holds only the four pull-ups of the NOR and
 NAND, is now tied to vgh by its tap in place of VDD. On the extracted
-netlist of the slow_cold supply run, edited in place, the output switch
+netlist of the slow_cold supply run (``signoff sim signoff/guntra.toml
+supply``, blocks of commit 29baad9), edited in place, the output switch
 gate then rose in about 0.5 ns in place of 0.8 ns, k2 dipped to 0.21 V in
 place of 0.19 V, and quiet fell from 3.76 to 3.31 mV. The gap does not
 close: the DOWN current still reaches OUT about 0.3 ns after the UP current.
@@ -212,7 +214,8 @@ edited netlists (quiet and ripple in mV at tt, slow_cold and fast_hot):
 * 1.2 um MIM from the UP dump gate gud, which moves with the UP gate
   without delay: 1.94 / 3.65, 2.97 / 5.14, 1.73 / 3.19.
 * 1.0 um from gud: 1.74 / 3.42, 2.64 / 4.72, 1.69 / 3.31.
-* 0.9 um from gud: 1.65 / 3.48, 2.49 / 4.53, 1.69 / 3.40.
+* 0.9 um from gud, under the kit's 1 um minimum MIM width (capm.1), to
+  see the trend: 1.65 / 3.48, 2.49 / 4.53, 1.69 / 3.40.
 * No MIM: 1.84 / 3.85, 1.66 / 4.02, 2.07 / 3.85.
 * Slower DOWN driver pull-downs (L 1.0 and 2.0 um) with the 1.2 um MIM from
   gud: 3.14 and 3.43 mV quiet at slow_cold.
@@ -363,7 +366,8 @@ slow_cold, and fast_hot stopped 1.09 ppm off at its preset check (sections
 At fast_hot the FB edges of the lock run drifted 5 ps over the ten cycles
 before the step, 1.09 ppm against the 1 ppm the bench accepts, although the
 phase preset balanced the charge of the first cycles. A 6 us run of the
-preset deck with the bias nodes saved showed why: the pump's gate edges pull
+fast_hot preset deck (extracted blocks of commit 29baad9) with the bias
+nodes saved showed why: the pump's gate edges pull
 its bias lines, VBPC rises 9.5 mV and VBNC falls 10.4 mV with a time
 constant of about 1.3 us, and the net charge per cycle moved by 0.05 fC a
 cycle while they settled, at a fixed phase. The preset, measured over the
@@ -376,13 +380,15 @@ start from it; a second warm run at the fitted preset settles the filter's
 ripple, and its last two cycles correct the preset. The filter is moved as a
 whole to the lock voltage, keeping the drop across R. The fast_hot lock then
 started 0.38 ppm off and settled in 48.75 us (``signoff sim
-signoff/guntra.toml lock --corner fast_hot``); the supply figures moved by
-less than 0.01 mV.
+signoff/guntra.toml lock --corner fast_hot`` on the blocks of commit
+29baad9; the ``signoff run`` of commit 7954da4 gives the same 48.75 us),
+and the supply figures moved by less than 0.01 mV.
 
 4.8 Trim legs merged in the closed-loop benches
 -----------------------------------------------
 
-A 10 us lock piece at fast_hot spent 14.4 of its 20.4 s in device loading,
+A 10 us lock piece at fast_hot (extracted blocks of commit 29baad9) spent
+14.4 of its 20.4 s in device loading,
 and 120 of the 246 MOS instances left after merging fingers were the trim
 bank's legs: a unit, a switch and a cascode in series, whose inner nodes
 belong to their leg alone. Legs of one group carry the same current, so the
@@ -394,4 +400,4 @@ and VTUNE by 1.9 uV, and the CPU time fell from 20.4 to 12.6 s. The lock
 transients then took 158, 180 and 153 s of CPU at tt, slow_cold and
 fast_hot, three corners together on a machine running five other ngspice
 runs, with the settling times unchanged (``signoff sim signoff/guntra.toml
-lock --corner tt,slow_cold,fast_hot``).
+lock --corner tt,slow_cold,fast_hot``, blocks of commit 29baad9).

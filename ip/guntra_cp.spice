@@ -86,17 +86,19 @@ xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  a
 *------------------------------------------------------------------------------
 * DOWN switch drivers
 *------------------------------------------------------------------------------
-* NOR and NAND from vgh. Pull-ups several times the pull-downs make the DOWN
-* switches overlap at each crossover, so k2 stays put. The pull-ups sit in an
-* n-well of their own tied to vgh: with the well at VDD the body effect left
-* them about 0.17 V of overdrive at slow_cold, the output switch gate rose in
-* 0.8 ns while the dump switch gate fell in 0.2 ns, both switches were off
-* together and k2 dipped 150 mV at every REF edge.
+* NOR and NAND from vgh. Pull-ups several times the pull-downs are to make
+* the DOWN switches overlap at each crossover, so that k2 stays put; at
+* slow_cold they still leave k2 dipping to 0.21 V (doc/failures.rst 1.8).
+* The pull-ups sit in an n-well of their own tied to vgh: with the well at
+* VDD the body effect left them about 0.17 V of overdrive at slow_cold, the
+* output switch gate rose in 0.8 ns while the dump switch gate fell in
+* 0.2 ns, both switches were off together and k2 dipped 150 mV at every REF
+* edge.
 xgop1    gop     DNB     vgh     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
 xgop2    gdo     TEST    gop     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
 xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ weak pull-down, make before break
 xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ as xgon1
-xgdp1    gdd     DN      vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ NAND, 2 fF switch gate in 0.2 ns
+xgdp1    gdd     DN      vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ NAND, switch gate to vgh in 0.5 ns at slow_cold
 xgdp2    gdd     testb   vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ as xgdp1
 xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
 xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1

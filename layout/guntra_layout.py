@@ -1142,7 +1142,6 @@ def guntra_cp():
         pad_drop(cell, li, down_tracks[net])
         down_reach[net].append(middle(li))
 
-
     # Switch-rail resistor and its replica switch
     length = DEVICES["xghr"]["l"] / RESISTOR_UNITS
     heads = []

@@ -32,7 +32,7 @@ def main():
     upper.plot(time_us, data[:, 3], linewidth=0.8)
     upper.set_ylabel("VTUNE (V)")
     upper.grid(alpha=0.3)
-    upper.set_title("Lock step N 850 to 858, tt, schematic transistors")
+    upper.set_title("Lock step N 850 to 858, tt, pump, trim bank and bias extracted")
 
     lower.plot((ends - step) * 1e6, error_ppm, linewidth=0.8)
     lower.axhspan(-10, 10, color="tab:green", alpha=0.2, label="10 ppm")

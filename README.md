@@ -74,15 +74,20 @@ which CI prints. The crossing corners of the specification's ranges were run by
 `make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
 (doc/crossings.rst): all 44 figures met their rows.
 
-The lock plot below is from `make lock` of the first cut (schematic, tt). VTUNE moves from
-0.72 V to 0.88 V and the divided-clock frequency, averaged over ten reference cycles, is
-inside 10 ppm from 64.3 us after the step.
+The lock plot below is from `make lock` of commit 2d3153e (tt, the pump, trim bank and bias
+extracted). VTUNE moves from 0.72 V to 0.88 V and the divided-clock frequency, averaged over
+ten reference cycles, is inside 10 ppm from 63.75 us after the step.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-The drawn blocks, from `tools/plot_layout.py` on the GDS that `make gds` writes:
+The drawn blocks, from `tools/plot_layout.py` on the GDS that `make gds` writes: the pump,
+the trim bank and the bias.
 
 ![pump layout](doc/plots/layout_guntra_cp.png)
+
+![trim bank layout](doc/plots/layout_guntra_trim.png)
+
+![bias layout](doc/plots/layout_guntra_bias.png)
 
 ## 2. Pins
 
