@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 
-.PHONY: setup tables tables-check gds lock crossings test signoff check clean
+.PHONY: setup tables tables-check gds lock crossings sweep test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -44,6 +44,15 @@ lock: setup
 #-------------------------------------------------------------------------------
 crossings: setup gds
 	$(PYTHON) tools/crossings.py doc/crossings.rst
+
+#-------------------------------------------------------------------------------
+# Loop model over N from 714 to 858, outside CI
+#-------------------------------------------------------------------------------
+sweep: setup gds
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/sweep/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/sweep.py build/sweep doc/model_sweep.csv
 
 #-------------------------------------------------------------------------------
 # Checks

@@ -181,7 +181,7 @@ def write_parameters(path, values):
 
 
 def icarus(folder, plusargs):
-    binary = folder / "model.vvp"
+    binary = (folder / "model.vvp").resolve()
     if not binary.exists():
         result = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
                                  str(ROOT / "model/guntra_loop.sv"), str(ROOT / "bench/model_tb.sv")],
@@ -196,12 +196,12 @@ def icarus(folder, plusargs):
     return log
 
 
-def model_lock(folder, code):
-    icarus(folder, [f"+guntra_params={folder / 'model_params.txt'}", f"+code={code}",
-                    "+n_start=850", "+n_step=858", f"+step_ns={STEP_AT * 1e9:.6f}",
-                    f"+stop_ns={(STEP_AT + RUN_AFTER_STEP) * 1e9:.6f}", "+edges=model_edges.txt"])
-    edges = np.loadtxt(folder / "model_edges.txt", ndmin=1)
-    return measure.settling_time(edges, STEP_AT)
+def model_lock(folder, code, parameters="model_params.txt", start=850, target=858, edges="model_edges.txt"):
+    """Settling time of the model's step from N = start to target, started locked."""
+    icarus(folder, [f"+guntra_params={folder / parameters}", f"+code={code}",
+                    f"+n_start={start}", f"+n_step={target}", f"+step_ns={STEP_AT * 1e9:.6f}",
+                    f"+stop_ns={(STEP_AT + RUN_AFTER_STEP) * 1e9:.6f}", f"+edges={edges}"])
+    return measure.settling_time(np.loadtxt(folder / edges, ndmin=1), STEP_AT)
 
 
 def model_ripple(folder, code, first=20, cycles=40, per_cycle=1000):

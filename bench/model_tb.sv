@@ -57,15 +57,17 @@ module model_tb;
     end
 
     // -------------------------------------------------------------------------
-    // REF: 0.2 ns edges from t_align, every 500 ns
+    // REF from t_align, every 1/f_ref
     // -------------------------------------------------------------------------
+    // the model has read its parameters by 0.5 ns
     initial begin
-        #(loop.t_align * 1e9 > 0 ? 20 : 20);
+        #0.5;
+        #(loop.t_align * 1e9 - 0.5);
         forever begin
             ref_clk = 1;
-            #250;
+            #(0.5e9 / loop.f_ref);
             ref_clk = 0;
-            #250;
+            #(0.5e9 / loop.f_ref);
         end
     end
 

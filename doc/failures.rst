@@ -6,7 +6,7 @@ Each failure met while the macro was designed is kept here with its cause
 and its fix. Open items are also listed in ``signoff/pending``. Every figure
 below names the bench or block run that made it and says whether it comes
 from the schematic (transistor netlists with estimated wire loads) or from
-an extracted layout. None is from the model.
+an extracted layout. Section 5 is about the loop model itself.
 
 1. Pump gate switches
 =====================
@@ -401,3 +401,28 @@ transients then took 158, 180 and 153 s of CPU at tt, slow_cold and
 fast_hot, three corners together on a machine running five other ngspice
 runs, with the settling times unchanged (``signoff sim signoff/guntra.toml
 lock --corner tt,slow_cold,fast_hot``, blocks of commit 29baad9).
+
+5. Loop model
+=============
+
+5.1 REF edge lost at an FB edge
+-------------------------------
+
+The first run of ``model/guntra_loop.sv`` at nominal values started locked
+with FB due exactly at the REF edge, and VTUNE then fell to -1.2 V within
+1 us while the FB period stretched to 571 ns. The scheduler waited for the
+next event in a ``fork ... join_any`` of a delay, a REF edge and an input
+change. The FB delay fired first, and the REF edge of the same instant came
+before the next ``fork`` was armed, so the PFD never saw it and DOWN stayed
+on for a whole cycle. REF edges are now counted by their own ``always``
+block, and the scheduler waits until the count differs from the edges it
+has handled, which cannot miss an edge. The same run then started within
+0.001 ppm and settled in 63.75 us.
+
+5.2 Parameter names in a string case
+------------------------------------
+
+The model bench's first Icarus run stopped in ``vvp`` with "%cmp/u operand
+width mismatch" as soon as the parameter file was read, because Icarus 13
+compiles a ``case`` on a string variable into a width-checked compare. The
+names are now compared in an ``if`` chain.
