@@ -9,8 +9,9 @@ module ctrl_reset_tb;
     // -------------------------------------------------------------------------
     // One controller per level combination of SCK, SDI and CSB
     // -------------------------------------------------------------------------
-    // Each lane holds its three inputs at one of 0, 1, X and Z through reset,
-    // lane = sck + 4 * sdi + 16 * csb in that order of levels.
+    // Each lane holds SCK, SDI and CSB at its own levels through reset. The
+    // lane number is sck + 4 sdi + 16 csb, where 0, 1, 2 and 3 stand for the
+    // levels 0, 1, X and Z.
     localparam int LANES = 64;
 
     logic             rst_n;
