@@ -92,26 +92,38 @@ The findings are listed in the order of the review, most serious first.
      - breaks the agreement goal
      - The lock bench presets VTUNE, the C1 node, the PFD state and the
        VCO phase, the phase found from two short runs at the static offset.
+       The loop model starts from its own locked cycle: FB at the offset of
+       zero net charge and the filter's ripple repeated until it repeats.
        The extractor refuses a start more than 1 ppm off.
-     - ``lock_tt``, ``lock``; ``tests/test_measure.py``
+     - ``lock_tt``, ``lock``; ``model_lock_tt`` and the agreement goal
+       (63.75 us on the model and on the transistors at tt, model bench of
+       ``signoff sim``, commit 30cfbf9); ``tests/test_measure.py``
    * - R11
      - Closed-loop benches trimmed at their own corner, a state the product
        never has.
      - loop rows judged off the product's state
-     - Lock, supply and power trim at 27 C and 1.8 V on their own process,
-       R and C corner, then run at the corner's supply and temperature.
-     - ``lock``, ``supply_ripple``, ``power``; the model bench is not built
+     - Lock, supply, power and the model bench trim at 27 C and 1.8 V on
+       their own process, R and C corner, then run at the corner's supply
+       and temperature.
+     - ``lock``, ``supply_ripple``, ``power``, ``pm``
    * - R12
      - Trim holds Icp times R but not R times C1, so settling is slower at
        slow_cold.
      - costs margin on lock
      - C1 kept at 47 pF while the lock at slow_cold holds.
-     - ``lock`` at slow_cold; the model bench is not built
+     - ``lock`` at slow_cold (78.25 us, extracted); the model bench at
+       slow_cold (78.25 us) and ``make sweep`` (``doc/model_sweep.csv``:
+       78.25 to 80.25 us for steps of 8 over N 714 to 858, model)
    * - R13
      - The phase-noise estimate counted only R.
      - costs margin on a stretch row
-     - Pump noise weighted by the reset-pulse duty.
-     - Not built yet (model bench, pending)
+     - The model bench runs ``.noise`` with the pump's sources on their
+       dumps and held on, and weights the excess by the reset-pulse duty
+       of the same corner's block run. At tt the sources held on give
+       192 nV/rtHz at 1 MHz against 12.3 nV/rtHz for the filter, and the
+       duty is 0.56 %.
+     - ``phase_noise`` (estimate from ``.noise``): -117.5, -118.6 and
+       -116.1 dBc/Hz at tt, slow_cold and fast_hot
    * - S1
      - The rows required on extracted layout are judged on schematics, and
        drawing a block removes its wire loads.

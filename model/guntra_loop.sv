@@ -304,6 +304,8 @@ module guntra_loop (
         end
         if ($value$plusargs("guntra_params=%s", path)) read_parameters(path);
         #1;
+        if ($isunknown(trim) || $isunknown(test))
+            $fatal(1, "guntra_loop: TRIM or TEST unknown at 1 ns, when the model starts");
 
         c2_total   = c2 + c_port;
         c_total    = c1 + c2_total;
