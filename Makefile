@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 
-.PHONY: setup tables tables-check gds lock crossings test signoff check clean
+.PHONY: setup tables tables-check gds flow lock crossings test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,6 +29,12 @@ tables-check:
 #-------------------------------------------------------------------------------
 gds: setup
 	$(PYTHON) layout/guntra_layout.py build/gds
+
+#-------------------------------------------------------------------------------
+# Control logic through the stock OpenROAD flow
+#-------------------------------------------------------------------------------
+flow:
+	flow/run.sh build/flow
 
 #-------------------------------------------------------------------------------
 # Typical-corner lock
