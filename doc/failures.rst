@@ -426,3 +426,22 @@ The model bench's first Icarus run stopped in ``vvp`` with "%cmp/u operand
 width mismatch" as soon as the parameter file was read, because Icarus 13
 compiles a ``case`` on a string variable into a width-checked compare. The
 names are now compared in an ``if`` chain.
+
+6. Control logic
+================
+
+6.1 Bit count cleared by the loading edge
+-----------------------------------------
+
+The first register cleared its bit count asynchronously while CSB was high,
+and loaded TRIM and TEST at CSB's rise when the count read five. The rising
+CSB thus both clocked the load flops and started clearing the count that
+enabled them, a race that OpenSTA skips unless timing through clear arcs is
+turned on. With it on, the routed block held it by 0.26 ns at the fast
+corner (``signoff sim signoff/guntra.toml flow --corner tt`` on the first
+register). A flop clocked by CSB's fall now toggles at every frame start,
+and the first SCK edge that sees the toggle restarts the count, so the
+count is steady when CSB rises. A frame with no SCK edge loads nothing. The
+worst hold path of the routed block is now the frame mark's own toggle
+loop (0.16 ns at the fast corner, with the flow's 0.1 ns margin), and the
+ctrl bench reads 0 failures and 0 unknown outputs.

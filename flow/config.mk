@@ -43,8 +43,8 @@ export PLACE_DENSITY  = 0.50
 #-------------------------------------------------------------------------------
 # Clock tree
 #-------------------------------------------------------------------------------
-# CSB is both a clock and data, and the tree builder takes the shift muxes'
-# selects and the count clear gate for macro sinks. Its latency balancing then
+# CSB is both a clock and data, and the tree builder takes the shift and
+# count enables for macro sinks. Its latency balancing then
 # pads the load flops' branch with thousands of delay buffers to match them, so
 # it is turned off.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay

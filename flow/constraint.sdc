@@ -4,9 +4,8 @@
 
 current_design guntra_ctrl
 
-# The rising CSB that loads TRIM and TEST also clears the bit count, whose
-# decode feeds the load flops' enable. Timing through the clear arcs is turned
-# on so that this race is held to a hold check, which the timer skips by default.
+# Paths through the flops' reset arcs are timed too, which the timer skips by
+# default.
 set ::sta_preset_clear_arcs_enabled 1
 
 set sck_period 100.0
@@ -18,8 +17,8 @@ set frame_bits 5
 # SCK at 10 MHz rises at 0. CSB is modelled as a clock of one frame plus one
 # idle bit: it rises half a bit after the last SCK rise and falls half a bit
 # before the next frame's first one. Its rise times the shift to load path with
-# that half bit, and its fall times the shift enable and the count clear
-# release against SCK.
+# that half bit, and its fall times the shift enable and the frame mark
+# against SCK.
 set frame_period [expr {($frame_bits + 1) * $sck_period}]
 set csb_rise     [expr {($frame_bits - 0.5) * $sck_period}]
 set csb_fall     [expr {($frame_bits + 0.5) * $sck_period}]

@@ -16,33 +16,45 @@ module guntra_ctrl (
 
     logic [FRAME_BITS-1:0] shift;
     logic [2:0]            count;
-    logic                  frame_clear_n;
+    logic                  frame_toggle;
+    logic                  frame_seen;
+    logic                  first_bit;
 
-    // A high CSB holds the bit count clear, so every frame starts from zero.
-    assign frame_clear_n = rst_n & ~csb;
+    // frame start, marked at CSB's fall
+    always_ff @(negedge csb or negedge rst_n) begin
+        if (!rst_n)
+            frame_toggle <= 1'b0;
+        else
+            frame_toggle <= ~frame_toggle;
+    end
+
+    // The first SCK edge of a frame restarts the bit count, so the count is
+    // never cleared by the CSB edge that reads it.
+    assign first_bit = frame_toggle != frame_seen;
 
     // shift in, MSB first: TEST, TRIM[3:0]
     always_ff @(posedge sck or negedge rst_n) begin
-        if (!rst_n)
-            shift <= '0;
-        else if (!csb)
-            shift <= {shift[FRAME_BITS-2:0], sdi};
+        if (!rst_n) begin
+            shift      <= '0;
+            count      <= '0;
+            frame_seen <= 1'b0;
+        end else if (!csb) begin
+            shift      <= {shift[FRAME_BITS-2:0], sdi};
+            frame_seen <= frame_toggle;
+            if (first_bit)
+                count <= 3'd1;
+            // held at FRAME_BITS + 1 once a frame is too long
+            else if (count <= FRAME_BITS)
+                count <= count + 3'd1;
+        end
     end
 
-    // bit count, held at FRAME_BITS + 1 once a frame is too long
-    always_ff @(posedge sck or negedge frame_clear_n) begin
-        if (!frame_clear_n)
-            count <= '0;
-        else if (count <= FRAME_BITS)
-            count <= count + 3'd1;
-    end
-
-    // load on CSB release, only after exactly FRAME_BITS bits
+    // load on CSB release, only after exactly FRAME_BITS bits of this frame
     always_ff @(posedge csb or negedge rst_n) begin
         if (!rst_n) begin
             trim <= TRIM_RESET;
             test <= 1'b0;
-        end else if (count == FRAME_BITS) begin
+        end else if (!first_bit && count == FRAME_BITS) begin
             trim <= shift[3:0];
             test <= shift[4];
         end
