@@ -7,8 +7,9 @@ CONFIG  := signoff/guntra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
+PLOTRUN ?= build/signoff/guntra
 
-.PHONY: setup tables tables-check gds lock crossings test signoff check clean
+.PHONY: setup tables tables-check gds lock plots crossings test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,6 +39,15 @@ lock: setup
 	signoff sim $(CONFIG) lock --corner tt | tee build/lock_tt.txt
 	grep -q "settle_us" build/lock_tt.txt
 	$(PYTHON) tools/plot_lock.py $(LOCKRUN) doc/plots/lock_tt.png
+
+#-------------------------------------------------------------------------------
+# Datasheet curves from the run folders that make signoff leaves
+#-------------------------------------------------------------------------------
+plots: setup
+	$(PYTHON) tools/plot_trim.py $(PLOTRUN) doc/plots/trim_atest.png
+	$(PYTHON) tools/plot_updn.py $(PLOTRUN) doc/plots/updn_current.png
+	$(PYTHON) tools/plot_cpgain.py $(PLOTRUN) doc/plots/cpgain.png
+	$(PYTHON) tools/plot_lock.py $(PLOTRUN)/spec/lock/tt doc/plots/lock_tt.png
 
 #-------------------------------------------------------------------------------
 # Crossings of the corner ranges, outside CI

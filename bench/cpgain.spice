@@ -67,6 +67,7 @@ xbuffb  fbsrc  0 0 vdrv vdrv fb  sky130_fd_sc_hd__buf_2
 * meas results live in their own tran plot, so each is copied to a variable
 save i(vout) v(ref) v(fb)
 set worst = 0
+echo "code icp_a error_late_s charge_late_c error_early_s charge_early_c" > cpgain_points.txt
 
 foreach code 0 7 15
 
@@ -107,6 +108,7 @@ foreach code 0 7 15
     let gain = ($charge_late - qearly) / (($error_late - eearly) * $icp_value)
     let deviation = abs(gain - 1) * 100
     echo "code $code error $err gain $&gain"
+    echo "$code $icp_value $error_late $charge_late $&eearly $&qearly" >> cpgain_points.txt
     if deviation gt $worst
       set worst = "$&deviation"
     end

@@ -64,6 +64,8 @@ foreach trimcode 0 8 15
   reset
   dc vout 0.4 1.2 0.05
   set dnplot = $curplot
+  * both sweeps on disk for tools/plot_updn.py
+  wrdata updn_code{$trimcode}.txt {$upplot}.i(vout) {$dnplot}.i(vout)
 
   setplot $results
   let iup = {$upplot}.i(vout)

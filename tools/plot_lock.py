@@ -13,12 +13,18 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from guntra import measure  # noqa: E402
+from plot_runs import PlotError, describe, footnote, read_text, save  # noqa: E402
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_lock.py RUN_FOLDER PNG")
     folder, target = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        read_text(folder / "lock_edges.txt")
+        name = describe({folder.name: folder}, "lock")
+    except PlotError as error:
+        sys.exit(f"plot_lock.py: {error}")
     data = measure.read_wrdata(folder / "loop.txt", 4)
     lines = (folder / "lock_edges.txt").read_text().splitlines()
     step = float(lines[0].split("step at")[1].split()[0])
@@ -32,7 +38,7 @@ def main():
     upper.plot(time_us, data[:, 3], linewidth=0.8)
     upper.set_ylabel("VTUNE (V)")
     upper.grid(alpha=0.3)
-    upper.set_title("Lock step N 850 to 858, tt, pump, trim bank and bias extracted")
+    upper.set_title(f"Lock step N 850 to 858, {folder.name}", fontsize=10)
 
     lower.plot((ends - step) * 1e6, error_ppm, linewidth=0.8)
     lower.axhspan(-10, 10, color="tab:green", alpha=0.2, label="10 ppm")
@@ -43,9 +49,9 @@ def main():
     lower.set_xlabel("time from N step (us)")
     lower.grid(alpha=0.3)
     lower.legend(loc="upper right")
-    figure.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
+    bottom = footnote(figure, name)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    save(figure, target, "tools/plot_lock.py", {folder.name: folder})
 
 
 if __name__ == "__main__":
