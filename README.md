@@ -74,9 +74,10 @@ which CI prints. The crossing corners of the specification's ranges were run by
 `make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
 (doc/crossings.rst): all 44 figures met their rows.
 
-The lock plot below is from `make lock` of commit 2d3153e (tt, the pump, trim bank and bias
-extracted). VTUNE moves from 0.72 V to 0.88 V and the divided-clock frequency, averaged over
-ten reference cycles, is inside 10 ppm from 63.75 us after the step.
+The lock plot below is from the lock bench at tt of commit ec987be, run by `signoff sim` as
+`make lock` runs it (the pump, trim bank and bias extracted). VTUNE moves from 0.72 V to
+0.88 V and the divided-clock frequency, averaged over ten reference cycles, is inside 10 ppm
+from 63.75 us after the step.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -119,8 +120,10 @@ Two commands do all the work on a fresh clone:
 | `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, draws the three blocks into `build/gds/` (`make gds`), runs `signoff run` on every configuration in `signoff/` and fails if any fails, and prints `signoff/pending` |
 
 `.ci/run` calls `make check`. Other targets are `make tables` (the gm/ID and gate-delay
-tables under `sizing/`, made by `guntra/tables.py`), `make test` (pytest alone), `make gds`
-and `make crossings` (the crossing corners, outside CI, into `doc/crossings.rst`).
+tables under `sizing/`, made by `guntra/tables.py`), `make test` (pytest alone), `make gds`,
+`make crossings` (the crossing corners, outside CI, into `doc/crossings.rst`) and `make plots`
+(the trim, UP and DOWN current, pump gain and lock curves under `doc/plots/`, drawn from the
+run folders that `make signoff` leaves in `build/signoff/guntra/`).
 
 ## 4. Contents
 
