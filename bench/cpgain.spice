@@ -67,6 +67,7 @@ xbuffb  fbsrc  0 0 vdrv vdrv fb  sky130_fd_sc_hd__buf_2
 * meas results live in their own tran plot, so each is copied to a variable
 save i(vout) v(ref) v(fb)
 set worst = 0
+echo "code icp_a error_late_s charge_late_c error_early_s charge_early_c" > cpgain_points.txt
 
 foreach code 0 7 15
 
@@ -83,7 +84,8 @@ foreach code 0 7 15
     quit 1
   end
   set icp_value = "$&icp"
-  echo "icp_ua_code$code = $&icp"
+  let icp_ua = icp * 1e6
+  echo "icp_ua_code$code = $&icp_ua"
 
   * both signs of each error
   foreach err 2n 5n 10n 20n 50n 100n 200n
@@ -107,6 +109,7 @@ foreach code 0 7 15
     let gain = ($charge_late - qearly) / (($error_late - eearly) * $icp_value)
     let deviation = abs(gain - 1) * 100
     echo "code $code error $err gain $&gain"
+    echo "$code $icp_value $error_late $charge_late $&eearly $&qearly" >> cpgain_points.txt
     if deviation gt $worst
       set worst = "$&deviation"
     end
