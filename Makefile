@@ -85,7 +85,7 @@ signoff: gds
 	    signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-check: setup tables-check test signoff
+check: setup tables-check test signoff plots
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

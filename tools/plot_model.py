@@ -35,8 +35,8 @@ def commit():
 
 
 def source(folder):
-    corner = folder.name
-    return f"model bench, {corner}, block runs on the extracted pump, trim and bias, commit {commit()}"
+    return (f"model bench of configuration guntra, {folder.name}, runs in {folder.parent}, block runs on the "
+            f"extracted pump, trim and bias, commit {commit()}")
 
 
 def open_loop(folder, target):
@@ -90,7 +90,7 @@ def phase_noise(folders, target):
         axis.grid(alpha=0.3, which="both")
         axis.legend(loc="lower left", fontsize=8)
     upper.set_title("Filter and pump phase noise: an estimate from .noise", fontsize=10)
-    figure.text(0.01, 0.005, source(folders[0]).replace(f", {folders[0].name}", ""), fontsize=7)
+    figure.text(0.01, 0.005, source(folders[0]).replace(f", {folders[0].name},", ","), fontsize=7)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(target)
     plt.close(figure)

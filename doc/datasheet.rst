@@ -1,0 +1,311 @@
+==============================
+Guntra datasheet
+==============================
+
+1. Description
+==============
+
+Guntra is the phase-frequency detector, charge pump and loop filter hard
+macro of an integer-N UHF receive synthesizer on SKY130. It compares a
+2 MHz reference with the divided VCO clock and drives the VCO's tuning
+voltage. The type-2, third-order loop filter is integrated whole, because
+the pump runs at 10 uA and the filter can then use a 288 kOhm resistor
+with 47 pF and 2.5 pF capacitors. Production trim of the pump current holds
+Icp times R, and with it the 50 kHz loop bandwidth at N = 858, against the
+spread of the poly resistor and the mirrors. The trim code and the test
+mode are held by a small serial register, ``guntra_ctrl``.
+
+The signal path is shown below. Every analog block is a hand-written SPICE
+subcircuit under ``ip/``, on ``nfet_01v8``, ``pfet_01v8``, ``res_high_po``
+and ``cap_mim_m3_1``.
+
+.. code-block:: text
+
+    IBIAS 10uA ─►┌───────────┐ VBN,VBNC ┌───────────┐ ITRIM 7.8..12.5uA
+                 │guntra_bias├─────────►│guntra_trim├──────────────┐
+                 └─────┬─────┘          └─────▲─────┘              │
+                       │VBPC,VBNC         TRIM[3:0]                ▼
+    REF ─►┌──────────┐ │  UP,UPB,DN,DNB       ▲           ┌───────────┐ VTUNE ┌───────────┐
+    FB  ─►│guntra_pfd├─┼──────────────────────┼──────────►│ guntra_cp ├──────►│ guntra_lf ├─► VTUNE
+          │ 9 NAND   │ └──────────────────────┼──────────►│  current- │ ATEST │ R C1 C2   │
+          │ + reset  │               TEST ────┼──────────►│  steered  ├──────►│ R/8 repl. ├─► ATEST
+          └──────────┘                    ┌───┴───────┐   └───────────┘       └───────────┘
+                             SCK,SDI,CSB ►│guntra_ctrl│
+                                          └───────────┘
+
+The PFD is a nine-NAND tri-state detector with a reset delay, acting on
+rising edges. The pump's mirror devices conduct all the time, and each
+source's current is steered at its cascode between OUT and a dump, so no
+current-source node floats or swings at a pulse edge. In test mode a third
+UP cascode carries the UP current into a replica of one eighth of the
+filter resistor, so ATEST reads Icp times R/8 and nothing sits in series
+with OUT.
+
+2. Pins
+=======
+
+The macro's pins are listed below. One supply feeds every block, and
+baseband logic shares it.
+
+=============  =========  ===================================================
+Pin            Direction  Function
+=============  =========  ===================================================
+VDD, VSS       supply     1.62 to 1.98 V
+REF            input      2 MHz reference, CMOS, rising edge active
+FB             input      divided VCO clock, CMOS, rising edge active
+IBIAS          input      10 uA reference current into the pin
+TRIM3..TRIM0   input      trim code, 7 at nominal, from ``guntra_ctrl``
+TEST           input      1 holds UP on into the replica and DOWN off
+VTUNE          output     tuning voltage, 0.4 to 1.2 V in use
+ATEST          output     replica drop, Icp times R/8 (0.36 V at nominal)
+=============  =========  ===================================================
+
+The control register has the pins below. It is synthesised logic on
+``sky130_fd_sc_hd`` and drives TRIM and TEST.
+
+=============  =========  ===================================================
+Pin            Direction  Function
+=============  =========  ===================================================
+rst_n          input      asynchronous reset, active low: code 7, TEST 0
+SCK            input      serial clock, data sampled on the rising edge
+SDI            input      serial data, most significant bit first
+CSB            input      frame select, active low; the register loads on
+                          its rising edge
+trim[3:0]      output     to TRIM3..TRIM0
+test           output     to TEST
+=============  =========  ===================================================
+
+3. Electrical characteristics
+=============================
+
+The conditions are the three sign-off corners below. Closed-loop figures and
+the model's figures are taken after production trim at 27 C and 1.8 V on
+the corner's own process, resistor and capacitor corner, as production
+trims the part, and then at the corner's supply and temperature.
+
+==========  ===========  =======  ========  ==========
+Corner      Transistors  VDD (V)  Temp (C)  R and MIM
+==========  ===========  =======  ========  ==========
+tt          tt           1.80     27        nominal
+slow_cold   ss           1.62     -40       high
+fast_hot    ff           1.98     85        low
+==========  ===========  =======  ========  ==========
+
+The table below gives every row of the specification and the plan's block
+budgets, with the worst figure over the corners that the row covers. The
+figures are from ``signoff run signoff/guntra.toml -j 8`` of commit
+749dfb7. "Extracted" means that the pump, the trim bank and the bias are
+their Magic extractions and the PFD, the filter and the kit buffers on REF
+and FB are schematics. "Model" means the loop model of the model bench,
+whose parameters come from block runs on those same netlists at the same
+corner. "RTL" is the register's SystemVerilog in Icarus, and "flow" its
+routed netlist.
+
+=================  ====================================================  ============  ===================  ==================  ==========  ======
+Row                Parameter                                             Limit         Worst figure         Corner              Source      Status
+=================  ====================================================  ============  ===================  ==================  ==========  ======
+updn_mismatch      UP/DOWN mismatch, VTUNE 0.4 to 1.2 V, codes 0, 8, 15  2 % max       0.42 %               fast_hot            extracted   met
+updn_mismatch_mc   same, 10 fixed mismatch seeds                         2 % max       0.81 %               tt, seed 4          extracted   met
+cp_gain            pump slope against Icp/2pi, errors 2 to 200 ns        10 % max      3.12 %               fast_hot            extracted   met
+trim_process       Icp times R after trim at 27 C and 1.8 V              5 % max       1.79 %               slow_cold           extracted   met
+trim_mismatch      same, 10 fixed mismatch seeds                         5 % max       0.98 %               tt, seed 1          extracted   met
+trim_drift         trimmed code over -40 to 85 C and 1.62 to 1.98 V      15 % max      4.71 %               slow_cold, -40 C    extracted   met
+pretrim_spread     Icp times R at code 7, untrimmed                      printed       -10.2 to +8.9 %      all three           extracted   stretch
+lock_tt            settling after N 850 to 858, 10 ppm                   100 us max    63.75 us             tt                  extracted   met
+lock               same, every corner                                    100 us max    78.25 us             slow_cold           extracted   met
+supply_ripple      locked VTUNE, 100 mV ripple at 50 MHz on VDD          3 mV max      4.03 mV              slow_cold           extracted   missed
+supply_quiet       locked VTUNE without ripple (plan budget)             1.5 mV max    2.06 mV              fast_hot            extracted   missed
+power              locked, VDD and IBIAS                                 220 uW max    105.2 uW             tt                  extracted   met
+pm                 phase margin after trim, N 714 to 858                 40 deg min    56.15 deg            slow_cold, N 714    model       met
+model_lock_tt      model's settling for the step of lock                 printed       63.75 us             tt                  model       stretch
+phase_noise        filter and pump phase noise at 1 MHz, estimate        -115 dBc/Hz   -116.1 dBc/Hz        fast_hot            model       met
+ref_spur           reference spur                                        -70 dBc       -69.5 dBc            slow_cold           model       missed
+pfd_reset          coincident UP and DOWN pulse (plan budget)            1.5 to 5 ns   2.30 to 3.93 ns      all three           schematic   met
+pfd_skew           UP/DOWN and complement skew (plan budget)             100 ps max    5.6 ps               fast_hot            schematic   met
+cp_charge          UP minus DOWN charge per 2 ns pulse pair, code 7      4 fC max      3.10 fC              slow_cold, 1.2 V    extracted   met
+cp_leak            OUT leakage, both sources on their dumps              100 pA max    2.55 pA              fast_hot, 0.4 V     extracted   met
+ctrl_bench         control register bench around the loop model          0 failures    0                    RTL                 RTL         met
+ctrl_reset         unknown register outputs after reset                  0             0                    RTL                 RTL         met
+flow_setup         setup slack of the routed register, 5 % derate        0 ns min      24.38 ns             slow Liberty        flow        met
+flow_hold          hold slack of the routed register, 5 % derate         0 ns min      0.157 ns             fast Liberty        flow        met
+flow_violations    routing, DRC and antenna violations                   0             0                    routed block        flow        met
+=================  ====================================================  ============  ===================  ==================  ==========  ======
+
+The goal of the sign-off that the model's lock time agree with the
+transistors' within 15 % at tt is met: 63.75 us on the model and 63.75 us on
+the transistors, 0.0002 % apart. The model also gives 78.25 and 48.75 us at
+slow_cold and fast_hot, the same as the transistors. Every figure of the
+transistor rows lies within the windows of the extractor, which end every
+0.5 us, so equal figures mean settling within the same 0.5 us.
+
+The stretch rows gate nothing. The two missed transistor rows and the missed
+stretch row are listed in ``signoff/pending`` with their reasons and stay
+open.
+
+The loop values below were measured by the model bench's block runs at each
+corner. C2 is everything at VTUNE without the VCO port: the filter's shunt
+capacitor, the pump's output and the wiring. The VCO port adds 0.5 pF.
+
+==========  ====  =========  ==========  ========  ========  =========  ========  ===========  ==========
+Corner      Code  Icp (uA)   UP-DOWN     R (kOhm)  C1 (pF)   C2 (pF)    Pulse     Charge per   Crossover
+                             (% of Icp)                                 (ns)      pulse (fC)   N 858 (kHz)
+==========  ====  =========  ==========  ========  ========  =========  ========  ===========  ==========
+tt          7     10.014     -0.115      288.2     46.99     2.551      2.82      -2.18        49.99
+slow_cold   3     8.747      -0.156      313.8     52.72     2.864      3.92      -2.85        46.90
+fast_hot    12    11.586     -0.054      258.0     41.55     2.256      2.30      -1.88        52.74
+==========  ====  =========  ==========  ========  ========  =========  ========  ===========  ==========
+
+Over N from 714 to 858 the phase margin stays between 56.2 and 57.9 deg at
+every corner, and a step of eight in N settles in 63.75 to 66.25 us at tt,
+78.25 to 80.25 us at slow_cold and 48.75 to 52.25 us at fast_hot, each
+sub-band chosen so that the step runs from 0.72 to 0.88 V. These are from
+``make sweep`` of commit a6a8229 on the model (``doc/model_sweep.csv``).
+
+4. Typical curves
+=================
+
+The curves below are drawn by ``make plots`` from the run folders of the
+same ``signoff run`` (commit 749dfb7), and each names its run. The lock step
+at tt is on the transistors, with the pump, trim bank and bias extracted.
+VTUNE moves from 0.72 V to 0.88 V, and the divided clock,
+averaged over ten reference cycles, is inside 10 ppm from the settling time
+marked.
+
+.. image:: plots/lock_tt.png
+
+ATEST against the trim code at the three corners, read in TEST mode at
+27 C and 1.8 V by the trim bench, with the code that the trim procedure
+picks.
+
+.. image:: plots/trim_atest.png
+
+Static UP and DOWN current against VTUNE at codes 0, 8 and 15, from the
+``updn`` bench.
+
+.. image:: plots/updn_current.png
+
+Pump gain against phase error, the slope of the average pump current
+normalised to Icp/2pi, from the ``cpgain`` bench.
+
+.. image:: plots/cpgain.png
+
+The linear loop's open-loop gain and phase at N = 714 and 858 after trim,
+with the PFD's half-period sampling delay, at slow_cold, where R times C1
+is highest.
+
+.. image:: plots/open_loop.png
+
+The phase-noise estimate at the three corners, with the VTUNE noise
+densities at tt.
+
+.. image:: plots/phase_noise.png
+
+5. Trim procedure
+=================
+
+The part is trimmed once, at 27 C and 1.8 V. With TEST at 1, ATEST is read
+at each of the 16 codes. Eight times each reading is Icp times R, because
+the replica is one unit of the eight that make R. The procedure
+(``guntra/trim.py``) picks the code whose Icp times R is nearest the
+nominal P0 = 2.88 V, and ties go to the lower code. It refuses the readings
+if any lies outside 0.2 to 0.6 V (a missing IBIAS or an open TEST path
+reads near 0 V), if they do not rise with the code, or if P0 lies outside
+the range of codes 0 to 15. Each code step is IBIAS/32, 3.1 % of Icp at
+code 7, and the range corrects an Icp times R error from -20 % to +28 %.
+
+The code found is then written over the serial port with TEST at 0. The
+trim holds Icp times R, not R times C1, so the zero and the settling time
+move with the MIM corner.
+
+6. Serial register
+==================
+
+A frame is CSB low, five bits on SDI sampled at SCK's rising edges with the
+most significant bit first, and CSB high. The register loads at CSB's
+rising edge if and only if exactly five bits were clocked. A frame of any
+other length, or one cut short by CSB, leaves the register as it was. SCK
+edges while CSB is high shift nothing.
+
+======  =========  ==============================================
+Bit     Field      Function
+======  =========  ==============================================
+4       TEST       1: UP into the replica, DOWN off
+3..0    TRIM[3:0]  trim code, Icp = IBIAS (25 + code) / 32
+======  =========  ==============================================
+
+The register is timed by the kit's stock OpenROAD flow for sky130hd
+(``flow/run.sh``) at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 5 % derate, for a 10 MHz SCK, SDI changed
+within 10 ns after SCK falls, and CSB rising and falling half a bit from the
+nearest SCK rise. The routed block has 24.4 ns of setup slack (the 25 ns
+bound on the release of rst_n) and 0.16 ns of hold slack, and no routing,
+DRC or antenna violation (``flow`` bench in the run above). The frame start
+is marked by a flop clocked on CSB's fall, and the first SCK edge of a frame
+restarts the bit count, so no edge both clears and reads the count.
+
+7. Layout
+=========
+
+The pump, the trim bank and the bias are drawn by ``layout/guntra_layout.py``
+with gdstk and pass Magic DRC and netgen LVS in their own configurations.
+The PFD and the filter are schematics. The areas below are the bounding
+boxes of the drawn cells in the GDS that ``make gds`` writes.
+
+===========  ==========  ===========  ==========
+Block        Width (um)  Height (um)  Area (um2)
+===========  ==========  ===========  ==========
+guntra_cp    99.1        132.2        13,102
+guntra_trim  128.1       18.7         2,388
+guntra_bias  166.7       19.6         3,258
+===========  ==========  ===========  ==========
+
+The filter's capacitors are about 23,200 um2 of MIM for C1 and 1,240 um2 for
+C2, and its nine resistor units about 470 um2 of poly, from the schematic's
+device sizes. They are not drawn.
+
+The UP mirror devices (reference, copy and source) are split into equal
+fingers in two rows, common-centroid, with a dummy finger at each row end,
+in one n-well with its n-tap ring on VDD. The two DOWN mirror devices are
+one common-centroid row with end dummies in a p-tap ring. The trim legs are
+one row of identical leg cells, the switched groups spread symmetrically
+about its centre, with a dummy leg at each end.
+
+.. image:: plots/layout_guntra_cp.png
+
+.. image:: plots/layout_guntra_trim.png
+
+.. image:: plots/layout_guntra_bias.png
+
+8. Notes
+========
+
+The phase noise is an estimate. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the model bench runs ``.noise`` of
+the filter with the pump's sources steered to their dumps, and again with
+both sources held on into OUT. The second run's excess is weighted by the
+reset-pulse duty, the share of each reference cycle in which both sources
+conduct, and the VTUNE density is turned into VCO phase noise with
+Kv = 100 MHz/V inside the closed loop. The bench checks that the filter run
+reads the resistor's own thermal noise through the filter within 10 %, so
+the poly resistors make their noise in that run.
+
+The reference spur comes from the loop model's locked VTUNE at N = 858,
+whose component at 2 MHz is taken over whole reference cycles as narrowband
+FM. The model injects each reset pulse's measured UP minus DOWN charge at
+the end of the pulse. It does not model the pump's edges within the pulse.
+
+The lock time of the model is compared with the transistors' at tt, and the
+agreement is a goal of the sign-off. The phase margin is judged on the
+linear model only. ngspice models no gradient, so no simulated figure shows
+what the common-centroid placement buys.
+
+Two transistor rows are missed. The locked VTUNE moves 2.06 mV peak to peak
+without ripple at fast_hot against a budget of 1.5 mV, and 4.03 mV with
+supply ripple at slow_cold against the specification's 3 mV. At each REF
+edge the DOWN current reaches OUT about 0.3 ns after the UP current, and
+under ripple the pump's charge per pulse follows the supply level at the
+edge. The attempts made are recorded in ``doc/failures.rst``. The reference
+spur at slow_cold, -69.5 dBc, misses its stretch limit by 0.5 dB, and it
+comes from the same per-pulse charge: the static phase offset's UP pulse
+and the charge at the end of the reset pulse form a 2.8 to 3.9 ns dipole
+each cycle.

@@ -33,10 +33,10 @@ drawn by `layout/guntra_layout.py`, and every bench of `signoff/guntra.toml` sim
 their Magic extractions; the PFD, the filter and the kit buffers on REF and FB are
 schematics. Each drawn block also passes DRC, LVS and its own rows in its own
 configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
-figures below are from `signoff run signoff/guntra.toml -j 8` of commit 7954da4, which has
-the same circuits, layout and benches as this one. "Extracted" means the drawn blocks
-extracted and the others as schematics. None comes from the loop model, which is not
-built yet.
+figures below are from `signoff run signoff/guntra.toml -j 8` of commit 749dfb7. "Extracted"
+means the drawn blocks extracted and the others as schematics. "Model" means the loop model
+of the model bench, whose parameters come from block runs on those netlists at the same
+corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions and curves.
 
 | Row | Figure | Limit | Corners | Result | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -56,6 +56,23 @@ built yet.
 | power | locked, VDD and IBIAS | 220 uW max | tt | 105.2 uW | extracted | met |
 | pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | schematic (PFD) | met |
 | pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | schematic (PFD) | met |
+| pm | phase margin after trim, N 714 to 858 | 40 deg min | all three | 56.15 deg (slow_cold, N 714) | model | met |
+| model_lock_tt | model's settling, N 850 to 858 | printed | tt | 63.75 us | model | stretch |
+| phase_noise | filter and pump at 1 MHz, estimate from .noise | -115 dBc/Hz | all three | -116.1 dBc/Hz (fast_hot) | model | stretch, met |
+| ref_spur | reference spur | -70 dBc | all three | -69.5 dBc (slow_cold) | model | stretch, missed |
+| ctrl_bench | control register bench around the loop model | 0 failures | one run | 0 | RTL, Icarus | met |
+| ctrl_reset | unknown register outputs after reset | 0 | one run | 0 | RTL, Icarus | met |
+| flow_setup | setup slack, slow and fast Liberty, 5 % derate | 0 ns min | one run | 24.38 ns | routed | met |
+| flow_hold | hold slack, same | 0 ns min | one run | 0.157 ns | routed | met |
+| flow_violations | routing, DRC and antenna | 0 | one run | 0 | routed | met |
+
+The model agrees with the transistors on the main figure. For the step of the lock row it
+settles in 63.75 us at tt, and the lock bench on the transistors (the pump, trim bank and
+bias extracted) gives 63.75 us in the same run, so the agreement goal (within 15 %) is met at
+0.0002 %. At slow_cold and fast_hot the model gives 78.25 and 48.75 us, as the transistors
+do. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
+(commit a6a8229): a step of eight settles in 63.75 to 80.25 us over the corners, and the
+phase margin stays between 56.2 and 57.9 deg.
 
 The two supply rows are missed. In lock the DOWN current reaches OUT about 0.3 ns after
 the UP current at each REF edge, and the UP output cascode's gate kick is left
@@ -67,15 +84,15 @@ pump, and this pump, each trace naming its run.
 
 ![locked VTUNE over one reference cycle](doc/plots/vtune_cycle.png)
 
-The rows pm, model_lock_tt, phase_noise, ref_spur and the agreement goal need the loop
-model, and ctrl_bench, ctrl_reset and the flow rows need the control logic. Neither is
-built yet. Everything not met or not built is listed with its reason in `signoff/pending`,
-which CI prints. The crossing corners of the specification's ranges were run by
+The stretch row ref_spur misses its limit by 0.5 dB at slow_cold, for the reason of the
+supply rows: the static phase offset's UP pulse and the charge at the end of the reset
+pulse form a dipole of about 3 ns each cycle. Everything not met is listed with its reason
+in `signoff/pending`, which CI prints. The crossing corners of the specification's ranges were run by
 `make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
 (doc/crossings.rst): all 44 figures met their rows.
 
-The lock plot below is from the lock bench at tt of commit ec987be, run by `signoff sim` as
-`make lock` runs it (the pump, trim bank and bias extracted). VTUNE moves from 0.72 V to
+The lock plot below is from the lock bench at tt of the same run, drawn by `make plots`
+(the pump, trim bank and bias extracted). VTUNE moves from 0.72 V to
 0.88 V and the divided-clock frequency, averaged over ten reference cycles, is inside 10 ppm
 from 63.75 us after the step.
 
@@ -105,10 +122,15 @@ The macro's pins are listed below. One supply feeds every block.
 | VTUNE | output | tuning voltage, 0.4 to 1.2 V in use |
 | ATEST | output | replica drop, Icp times R/8 (0.36 V at nominal) |
 
+TRIM and TEST come from `guntra_ctrl`, a five-bit register loaded over a three-wire serial
+port (SCK, SDI, CSB) that resets to code 7 with TEST low. Its frame is given in section 6
+of the datasheet.
+
 ## 3. Use
 
 The project needs `signoff`, the sign-off command of this design environment, with
-ngspice 45, GNU make and Python 3.11 on the path. The last line that `signoff run`
+ngspice 45, Icarus Verilog 13, OpenROAD and Yosys, GNU make and Python 3.11 on the path,
+OpenROAD-flow-scripts in `$FLOW_HOME` and the SKY130 kit in `$PDK_ROOT`. The last line that `signoff run`
 prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`.
 
@@ -117,13 +139,15 @@ Two commands do all the work on a fresh clone:
 | Command | What it does |
 |---|---|
 | `make lock` | installs the Python packages, runs the closed-loop lock at tt, prints the settling time and writes `doc/plots/lock_tt.png` |
-| `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, draws the three blocks into `build/gds/` (`make gds`), runs `signoff run` on every configuration in `signoff/` and fails if any fails, and prints `signoff/pending` |
+| `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, draws the three blocks into `build/gds/` (`make gds`), runs `signoff run` on every configuration in `signoff/` and fails if any fails, draws the datasheet curves from those runs (`make plots`), and prints `signoff/pending` |
 
 `.ci/run` calls `make check`. Other targets are `make tables` (the gm/ID and gate-delay
 tables under `sizing/`, made by `guntra/tables.py`), `make test` (pytest alone), `make gds`,
-`make crossings` (the crossing corners, outside CI, into `doc/crossings.rst`) and `make plots`
-(the trim, UP and DOWN current, pump gain and lock curves under `doc/plots/`, drawn from the
-run folders that `make signoff` leaves in `build/signoff/guntra/`).
+`make crossings` (the crossing corners, outside CI, into `doc/crossings.rst`), `make sweep`
+(the loop model over N from 714 to 858 at the three corners, outside CI, into
+`doc/model_sweep.csv`), `make flow` (the control register through the OpenROAD flow into
+`build/flow`) and `make plots` (the datasheet curves under `doc/plots/`, drawn from the run
+folders that `make signoff` leaves in `build/signoff/guntra/`).
 
 ## 4. Contents
 
@@ -132,14 +156,17 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `ip/` | the five blocks and the top level |
-| `bench/` | testbench decks and the command benches (`lock.py`, `supply.py`, `power.py`, `trimming.py`, shared `rig.py`), the phase-domain VCO and divider `vcodiv.spice` |
-| `guntra/` | product code: trim procedure, settling and phase extractors, sizing tables |
+| `rtl/` | `guntra_ctrl.sv`, the serial TRIM and TEST register |
+| `model/` | `guntra_loop.sv`, the real-number loop model |
+| `flow/` | `run.sh` and the configuration, constraints and timer settings of the OpenROAD flow |
+| `bench/` | testbench decks and the command benches (`lock.py`, `supply.py`, `power.py`, `trimming.py`, `model.py`, `ctrl.py`, `flow.py`, shared `rig.py`), their SystemVerilog testbenches, the phase-domain VCO and divider `vcodiv.spice` |
+| `guntra/` | product code: trim procedure, settling and phase extractors, linear loop and filter fit, sizing tables |
 | `sizing/` | generated gm/ID and gate-delay tables |
 | `layout/` | `guntra_layout.py`, the gdstk script that draws the pump, trim bank and bias |
-| `tools/` | plots, and the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`) |
+| `tools/` | plots, the model sweep, and the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`) |
 | `signoff/` | sign-off configurations (the macro and each drawn block), the locked limits, the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossing record, plots |
+| `doc/` | datasheet, design review, design failures, crossing record, model sweep, plots |
 
 ## 5. Benches
 
@@ -159,15 +186,29 @@ mismatch sample draws the same devices in each. The supply
 ripple runs at 20.04 ns, so its edges slide 1 ns later each reference cycle and cross the
 whole pump pulse within 20 cycles.
 
+The model bench trims as production does, then runs the blocks at the corner: static UP
+and DOWN current at every code, the UP minus DOWN charge and width of the reset pulse with
+REF and FB in phase, OUT leakage, and the admittance at VTUNE, from which R, C1 and C2 are
+fitted (`guntra/loop.py`). From these it computes the linear loop's phase margin over N
+from 714 to 858 with the PFD's half-period sampling delay, runs the real-number model in
+Icarus for the lock step and the locked ripple, and runs `.noise` twice, with the pump's
+sources on their dumps and held on into OUT. The phase-noise figure weights the second
+run's excess by the reset-pulse duty and is an estimate from `.noise`. The bench fails
+unless the first run reads the filter resistor's own thermal noise within 10 %. The ctrl
+bench runs, in Icarus, a self-checking testbench of `guntra_ctrl` driving the loop model
+(writes, read-back, malformed frames, lock and test mode) and a reset test with every
+combination of known and unknown inputs. The flow bench runs `flow/run.sh` and reads the
+slack of each Liberty corner and the violation counts from the flow's own reports.
+
 ## 6. Notes on CI time
 
-The lock transient is the longest run. With the extracted blocks it took 160, 183 and
-153 s of CPU on one thread at tt, slow_cold and fast_hot (the lock bench's printed figure,
-in the `signoff run signoff/guntra.toml -j 8` of commit 7954da4, with the other benches
+The lock transient is the longest run. With the extracted blocks it took 209, 247 and
+192 s of CPU on one thread at tt, slow_cold and fast_hot (the lock bench's printed figure,
+in the `signoff run signoff/guntra.toml -j 8` of commit 749dfb7, with the other benches
 beside it), against a budget of 8 minutes a corner. The closed-loop benches merge the
 extraction's parallel fingers and its identical trim legs for this (doc/failures.rst 4.6
 and 4.8); over 10 us the two merges moved the FB edges by at most 0.1 ps and 0.05 ps. That
-run's spec stage took 380 s. `.ci/run` on a clean clone of commit b6375f6, with an empty
+run's spec stage took 640 s and its three planted faults 310 s. `.ci/run` on a clean clone of commit b6375f6, with an empty
 HOME, took 8 minutes 16 s on 8 cores and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
 (the rows in `signoff/pending`), SIGNOFF PASS for the three drawn blocks, and both planted
 faults caught. Its lock transients took 171, 183 and 156 s of CPU, with the same iteration
