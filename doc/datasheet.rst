@@ -292,7 +292,13 @@ the poly resistors make their noise in that run.
 The reference spur comes from the loop model's locked VTUNE at N = 858,
 whose component at 2 MHz is taken over whole reference cycles as narrowband
 FM. The model injects each reset pulse's measured UP minus DOWN charge at
-the end of the pulse. It does not model the pump's edges within the pulse.
+the end of the pulse. It does not model the pump's edges within the pulse,
+and so it reads low. The same fundamental taken from the supply bench's
+locked VTUNE without ripple (eight cycles, ``tools/transistor_spur.py`` on
+the run above) gives -69.3, -67.9 and -69.8 dBc at tt, slow_cold and
+fast_hot on the transistors, with the pump extracted, 2 to 8 dB above the
+model. That is a cross-check, not a figure of the row, which is on the
+model.
 
 The lock time of the model is compared with the transistors' at tt, and the
 agreement is a goal of the sign-off. The phase margin is judged on the

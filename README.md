@@ -86,7 +86,9 @@ pump, and this pump, each trace naming its run.
 
 The stretch row ref_spur misses its limit by 0.5 dB at slow_cold, for the reason of the
 supply rows: the static phase offset's UP pulse and the charge at the end of the reset
-pulse form a dipole of about 3 ns each cycle. Everything not met is listed with its reason
+pulse form a dipole of about 3 ns each cycle. The model takes each pulse's charge at its end and
+reads low: the quiet locked VTUNE of the supply bench on the transistors gives -69.3, -67.9
+and -69.8 dBc at tt, slow_cold and fast_hot (`tools/transistor_spur.py` on the same run). Everything not met is listed with its reason
 in `signoff/pending`, which CI prints. The crossing corners of the specification's ranges were run by
 `make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
 (doc/crossings.rst): all 44 figures met their rows.
