@@ -52,15 +52,20 @@ module guntra_loop (
     real t_reset_end, t_next_fb;
     int  n_now;
 
+    // TRIM and TEST over the interval being solved; an input change wakes
+    // the scheduler, which closes the interval before taking the new value
+    logic [3:0] trim_used;
+    logic       test_used;
+
     // -------------------------------------------------------------------------
     // Filter and VCO between events
     // -------------------------------------------------------------------------
     function automatic real pump_current(bit up, bit dn);
         real current;
         current = i_leak;
-        if (!test) begin
-            if (up) current = current + i_up[trim];
-            if (dn) current = current - i_dn[trim];
+        if (!test_used) begin
+            if (up) current = current + i_up[trim_used];
+            if (dn) current = current - i_dn[trim_used];
         end
         return current;
     endfunction
@@ -176,8 +181,8 @@ module guntra_loop (
         real cycle_charge;
         cycle_charge = q_pulse + i_leak * t_ref;
         if (cycle_charge <= 0.0)
-            return -cycle_charge / i_up[trim];
-        return -cycle_charge / i_dn[trim];
+            return -cycle_charge / i_up[trim_used];
+        return -cycle_charge / i_dn[trim_used];
     endfunction
 
     task automatic start_locked(real v_lock, real offset);
@@ -186,7 +191,7 @@ module guntra_loop (
         bit  ups [3], dns [3];
         first    = (offset >= 0.0) ? 0.0 : offset;
         second   = (offset >= 0.0) ? offset : 0.0;
-        injected = q_pulse - (i_up[trim] - i_dn[trim]) * t_reset;
+        injected = q_pulse - (i_up[trim_used] - i_dn[trim_used]) * t_reset;
 
         // segments from the first edge: one source, both, neither
         times[0] = first;
@@ -246,7 +251,7 @@ module guntra_loop (
     task automatic end_reset();
         real injected;
         advance(t_reset_end);
-        injected  = q_pulse - (i_up[trim] - i_dn[trim]) * t_reset;
+        injected  = q_pulse - (i_up[trim_used] - i_dn[trim_used]) * t_reset;
         charge    = charge + injected;
         spread    = spread + injected / c2_total;
         up_on     = 0;
@@ -288,9 +293,6 @@ module guntra_loop (
     string      path;
     real        v_lock, t_wake, t_now;
     int         ref_count = 0, ref_handled = 0;
-    logic [3:0] trim_used;
-    logic       test_used;
-
     always @(posedge ref_clk) ref_count++;
 
     initial begin
@@ -307,6 +309,8 @@ module guntra_loop (
         if ($isunknown(trim) || $isunknown(test))
             $fatal(1, "guntra_loop: TRIM or TEST unknown at 1 ns, when the model starts");
 
+        trim_used  = trim;
+        test_used  = test;
         c2_total   = c2 + c_port;
         c_total    = c1 + c2_total;
         tau_filter = r_filter * c1 * c2_total / c_total;
@@ -330,13 +334,13 @@ module guntra_loop (
 
         forever begin
             t_now      = $realtime * 1e-9;
+            trim_used  = trim;
+            test_used  = test;
             t_next_fb  = fb_due();
             t_wake     = t_next_fb;
             if (resetting && t_reset_end < t_wake) t_wake = t_reset_end;
             if (sample_step > 0.0 && t_now + sample_step < t_wake) t_wake = t_now + sample_step;
             if (t_wake < t_now) t_wake = t_now;
-            trim_used  = trim;
-            test_used  = test;
             fork : wait_event
                 #((t_wake - t_now) * 1e9);
                 wait (ref_count != ref_handled);
