@@ -210,8 +210,9 @@ in the `signoff run signoff/guntra.toml -j 8` of commit 749dfb7, with the other 
 beside it), against a budget of 8 minutes a corner. The closed-loop benches merge the
 extraction's parallel fingers and its identical trim legs for this (doc/failures.rst 4.6
 and 4.8); over 10 us the two merges moved the FB edges by at most 0.1 ps and 0.05 ps. That
-run's spec stage took 640 s and its three planted faults 310 s. `.ci/run` on a clean clone of commit b6375f6, with an empty
-HOME, took 8 minutes 16 s on 8 cores and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
-(the rows in `signoff/pending`), SIGNOFF PASS for the three drawn blocks, and both planted
-faults caught. Its lock transients took 171, 183 and 156 s of CPU, with the same iteration
-counts as above.
+run's spec stage took 640 s and its three planted faults 310 s. `.ci/run` on a clean
+clone of commit 35d63dd, with an empty HOME, took 17 minutes 21 s on 8 cores and exited 0:
+SIGNOFF OPEN for `signoff/guntra.toml` (only the rows in `signoff/pending` open, its three
+planted faults caught), SIGNOFF PASS for the three drawn blocks, and the trim layout fault
+caught. Its lock transients took 219, 269 and 210 s of CPU at tt, slow_cold and fast_hot,
+with the same iteration counts as the run above.
