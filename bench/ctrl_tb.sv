@@ -168,39 +168,24 @@ module ctrl_tb;
     task automatic malformed_frames(input logic fill, input logic [3:0] code, input logic test_bit);
         logic [31:0] bits;
         int          seen;
+        int          wrong_lengths [5];
         bits = {32{fill}};
+        wrong_lengths = '{4, 6, 1, 13, 21};
 
-        write(code, test_bit);
-        seen = changes;
-        frame(bits, 4);
-        check_unchanged("4 bits", seen);
+        // lengths past FRAME_BITS check that the count holds there, not wraps
+        foreach (wrong_lengths[index]) begin
+            write(code, test_bit);
+            seen = changes;
+            frame(bits, wrong_lengths[index]);
+            check_unchanged($sformatf("%0d bit%s", wrong_lengths[index], wrong_lengths[index] == 1 ? "" : "s"),
+                            seen);
+        end
 
         write(code, test_bit);
         seen = changes;
         frame(bits, 4);
         frame(bits, 0);
         check_unchanged("4 bits, then CSB pulse without SCK", seen);
-
-        write(code, test_bit);
-        seen = changes;
-        frame(bits, 6);
-        check_unchanged("6 bits", seen);
-
-        write(code, test_bit);
-        seen = changes;
-        frame(bits, 1);
-        check_unchanged("1 bit", seen);
-
-        // the bit count must hold past FRAME_BITS, not wrap
-        write(code, test_bit);
-        seen = changes;
-        frame(bits, 13);
-        check_unchanged("13 bits", seen);
-
-        write(code, test_bit);
-        seen = changes;
-        frame(bits, 21);
-        check_unchanged("21 bits", seen);
 
         // CSB released after two bits, SCK low
         write(code, test_bit);

@@ -144,7 +144,9 @@ open.
 
 The loop values below were measured by the model bench's block runs at each
 corner. C2 is everything at VTUNE without the VCO port: the filter's shunt
-capacitor, the pump's output and the wiring. The VCO port adds 0.5 pF.
+capacitor, the pump's output and the wiring. The VCO port adds 0.5 pF. The
+currents and the charge per reset pulse are at VTUNE 0.8 V, the charge with
+REF and FB rising together.
 
 ==========  ====  =========  ==========  ========  ========  =========  ========  ===========  ==========
 Corner      Code  Icp (uA)   UP-DOWN     R (kOhm)  C1 (pF)   C2 (pF)    Pulse     Charge per   Crossover

@@ -62,7 +62,7 @@ run with ``trtol=1`` (as the sign-off options give it). Without it the
 step control passes over them and the gain error reads 56 %.
 
 1.3 DOWN charge followed supply ripple
--------------------------------------
+--------------------------------------
 
 The supply bench read 4.46, 4.90 and 4.31 mV at tt, slow_cold and fast_hot
 against 3 mV. A block deck (PFD, bias, trim and pump, OUT held at 0.88 V,
@@ -408,7 +408,8 @@ lock --corner tt,slow_cold,fast_hot``, blocks of commit 29baad9).
 5.1 REF edge lost at an FB edge
 -------------------------------
 
-The first run of ``model/guntra_loop.sv`` at nominal values started locked
+The first run of ``model/guntra_loop.sv`` (``bench/model_tb.sv`` in Icarus, the
+model's nominal parameters, no block-run file) started locked
 with FB due exactly at the REF edge, and VTUNE then fell to -1.2 V within
 1 us while the FB period stretched to 571 ns. The scheduler waited for the
 next event in a ``fork ... join_any`` of a delay, a REF edge and an input
@@ -417,7 +418,8 @@ before the next ``fork`` was armed, so the PFD never saw it and DOWN stayed
 on for a whole cycle. REF edges are now counted by their own ``always``
 block, and the scheduler waits until the count differs from the edges it
 has handled, which cannot miss an edge. The same run then started within
-0.001 ppm and settled in 63.75 us.
+0.001 ppm and settled in 63.75 us. These runs are the model's own and
+none is a circuit figure.
 
 5.2 Parameter names in a string case
 ------------------------------------
@@ -444,4 +446,17 @@ and the first SCK edge that sees the toggle restarts the count, so the
 count is steady when CSB rises. A frame with no SCK edge loads nothing. The
 worst hold path of the routed block is now the frame mark's own toggle
 loop (0.16 ns at the fast corner, with the flow's 0.1 ns margin), and the
-ctrl bench reads 0 failures and 0 unknown outputs.
+ctrl bench reads 0 failures and 0 unknown outputs (``signoff sim`` of
+commit f97aad2).
+
+6.2 Clock tree padding and a report that hung
+---------------------------------------------
+
+In the first flow runs the clock tree builder took CSB's use as data (the
+shift and count enables) for macro sinks, and its latency balancing added
+2,417 delay buffers to the load flops' branch, after which placement
+failed. The balancing is off (``-no_insertion_delay`` in ``flow/config.mk``).
+While the bound on rst_n's release was written to every endpoint, it ended
+on a clock-tree dummy load, and the final report's image step hung for over
+9 minutes until the run was ended. The bound now goes to the flops' reset
+pins alone (``flow/constraint.sdc``), and the flow takes 65 to 75 s.
