@@ -1,6 +1,6 @@
 ==============================
 Guntra design failures
-==============================
+======================
 
 Each failure met while the macro was designed is kept here with its cause
 and its fix. Open items are also listed in ``signoff/pending``. Every figure
@@ -12,7 +12,7 @@ an extracted layout. Section 5 is about the loop model itself.
 =====================
 
 1.1 UP cascode gates could not reach VBPC
-------------------------------------------
+-----------------------------------------
 
 A PMOS switch was first meant to pass VBPC to the UP output and dump
 cascode gates. VBPC is 0.24 to 0.77 V over the corners, below the PMOS
@@ -22,7 +22,7 @@ rail is VBPC, so an NMOS passes it. The resistances are from DC block runs
 of one switch at tt and slow_cold.
 
 1.2 DOWN cascode gates did not reach VBNC at slow_cold
--------------------------------------------------------
+------------------------------------------------------
 
 VBNC is 0.92 V at slow_cold. The NMOS switch that passed it to the DOWN
 output cascode gate had about 0.7 V of gate drive against a body-shifted
@@ -91,7 +91,7 @@ The vddf filter was later removed, when the DOWN switch gates moved to the
 rail vgh of section 1.4, which no longer follows VDD.
 
 1.4 Charge per pulse followed VTUNE
-----------------------------------
+-----------------------------------
 
 In the first cut the DOWN switches had full-swing gates and worked in
 triode, so their common node k2 stepped from the dump level (1.14 V at
@@ -167,7 +167,7 @@ shows the locked VTUNE over one reference cycle at fast_hot: the first cut,
 the drawn pump of commit a71373a and the pump of section 1.8.
 
 1.7 DOWN switch turn-on gap at slow_cold
----------------------------------------
+----------------------------------------
 
 The extracted supply runs at slow_cold show VTUNE rising 2 mV within 1.5 ns
 of the REF edge and decaying over the reset pulse. The waveforms of the same
