@@ -1,6 +1,6 @@
 ==============================
 Guntra design failures
-======================
+==============================
 
 Each failure met while the macro was designed is kept here with its cause
 and its fix. Open items are also listed in ``signoff/pending``. Every figure
