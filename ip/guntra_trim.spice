@@ -148,4 +148,12 @@ xu40     u40     VBN     VSS     VSS  sky130_fd_pr__nfet_01v8 w=2      l=12    a
 xs40     c40     TRIM3   u40     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ switch, minimum size
 xc40     ITRIM   VBNC    c40     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.5   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ cascode, minimum W, gm/ID 20
 
+*------------------------------------------------------------------------------
+* VBNC decoupling over the legs
+*------------------------------------------------------------------------------
+* The cascode gates' line runs the length of the row under the ITRIM stubs.
+* 3.2 pF here keeps its wiring to VDD-side nets a small fraction of its
+* decoupling, so a supply step leaves VBNC where it was.
+xdvbnc   VBNC    VSS     sky130_fd_pr__cap_mim_m3_1   w=121.3 l=12.92                                                  $ 3.2 pF over the row
+
 .ends guntra_trim

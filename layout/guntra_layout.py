@@ -398,19 +398,38 @@ def trim_wiring(group):
 
 def guntra_trim():
     cell = gdstk.Cell("guntra_trim")
-    # only VBN, static bits and VSS cross the unit gates; ITRIM lies between
-    # VBNC and VDD
-    buses = bus_rows(["VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBN"], ["VBNC", "ITRIM", "VDD"])
+    # Only VSS-side buses cross the unit gates, and VBNC lies last among them
+    # with a VSS bus between it and VBN, so its stubs cross nothing. The
+    # VDD-side and logic buses lie above the legs.
+    buses = bus_rows(["VSS", "VBN", "VSS_shield", "VBNC"], ["ITRIM", "VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])
     leg_row(cell, TRIM_ROW, buses, trim_wiring)
     width = len(TRIM_ROW) * PITCH - PITCH + UNIT_W
     inner = ring_box(width, buses)
     outer = tap_ring(cell, inner)
     edge = outer[0] - 0.5
     draw_buses(cell, buses, {net: (edge, inner[2]) for net in buses})
-    via(cell, outer[0] + TAP_WIDTH / 2, buses["VSS"], "met1", "met2")
+    for net in ("VSS", "VSS_shield"):
+        via(cell, outer[0] + TAP_WIDTH / 2, buses[net], "met1", "met2")
+    vbnc_decoupling(cell, (0.5, buses["VSS"] - 0.3, width - 2.0, leg_height()),
+                    buses, inner[2], rail=("VSS", "VSS_shield"))
     for net, y in buses.items():
-        label(cell, "met2", net, edge + 0.2, y)
+        if not net.startswith("VSS_"):
+            label(cell, "met2", net, edge + 0.2, y)
     return cell
+
+
+def vbnc_decoupling(cell, box, buses, right, rail, net="VBNC"):
+    """MIM from net to its rail over a leg row: the bottom plate takes via2s
+    onto the rail's buses at the left, the top plate drops to net's bus at
+    the right, past the bottom plate."""
+    x0, y0, x1, y1 = box
+    bottom, plate = mim(cell, x0 + 1.2, y0 + 0.2, x1 - x0 - 1.4, y1 - y0 - 0.4)
+    rect(cell, "met3", x0, bottom[1], bottom[2], bottom[3])
+    for name in rail:
+        via(cell, x0 + 0.45, buses[name], "met2", "met3")
+    end = (snap(max(bottom[2] + 2.0, right - 0.6)), buses[net])
+    plate_drop(cell, (plate[2] - 1.0, buses[net]), end)
+    return bottom, plate
 
 
 # ------------------------------------------------------------------------------
@@ -463,29 +482,31 @@ def bias_devices(cell, x, buses):
     diode = mos(cell, left, 10.0, DIODE_W, [DIODE_L])
     column = left + DIODE_W + 0.3
     wire(column, landing(cell, diode["nodes"][0], column), "VSS")
-    wire(column, landing(cell, diode["nodes"][1], column), "VBNC")
+    wire(column + 0.5, landing(cell, diode["nodes"][1], column + 0.5), "VBNC")
     pad = diode["pads"][0]
     wire(middle(pad), landing(cell, pad, middle(pad)), "VBNC")
 
-    # n-well: VBPC decoupling, VBPC diode and the PMOS copy into the VBNC diode;
-    # its n-tap row ties to VDD at the right
-    well_left = left + DIODE_W + 1.2
+    # n-well: the PMOS copy into the VBNC diode first, so that the VBNC bus
+    # ends at the well's edge, then the VBPC diode and decoupling; the n-tap
+    # row ties to VDD at the right
+    well_left = left + DIODE_W + 1.7
     tap_bottom, tap_top = 0.05, 0.05 + TAP_WIDTH
     left = well_left + 0.82
-    decap = mos(cell, left, tap_top + TAP_GAP, DECAP_W, [DECAP_L], kind="p", pads=[("left", 10.0, "y")])
-    rect(cell, "li", left + 0.2, tap_bottom, left + DECAP_W - 0.2, decap["nodes"][0][3])
-    column = left + DECAP_W + 0.3
-    wire(column, landing(cell, decap["nodes"][1], column), "VDD")
-    pad = decap["pads"][0]
-    wire(middle(pad), landing(cell, pad, middle(pad)), "VBPC")
-    left += DECAP_W + 1.2
-    for drain in ("VBPC", "VBNC"):
+    for drain in ("VBNC", "VBPC"):
         device = mos(cell, left, 8.63, PMOS_W, [PMOS_L], kind="p")
         wire(left + PMOS_W + 0.7, landing(cell, device["nodes"][0], left + PMOS_W + 0.7), "VDD")
         wire(left + PMOS_W + 0.3, landing(cell, device["nodes"][1], left + PMOS_W + 0.3), drain)
         pad = device["pads"][0]
         wire(middle(pad), landing(cell, pad, middle(pad)), "VBPC")
         left += PMOS_W + 2.0
+    left += 0.5
+    decap = mos(cell, left, tap_top + TAP_GAP, DECAP_W, [DECAP_L], kind="p", pads=[("left", 10.0, "y")])
+    rect(cell, "li", left + 0.2, tap_bottom, left + DECAP_W - 0.2, decap["nodes"][0][3])
+    column = left + DECAP_W + 0.3
+    wire(column, landing(cell, decap["nodes"][1], column), "VDD")
+    pad = decap["pads"][0]
+    wire(middle(pad), landing(cell, pad, middle(pad)), "VBPC")
+    left += DECAP_W + 1.7
     well_right = left
     tap_strip(cell, (well_left + 0.5, tap_bottom, well_right - 0.5, tap_top), kind="n")
     wire(well_right - 0.8, (tap_bottom + tap_top) / 2, "VDD")
@@ -495,7 +516,9 @@ def bias_devices(cell, x, buses):
 
 def guntra_bias():
     cell = gdstk.Cell("guntra_bias")
-    buses = bus_rows(["VSS", "VBN", "ref1", "ref2", "IBIAS"], ["VBNC", "VSS_upper", "VDD", "VBPC"])
+    # VBNC lies last over the units, past a VSS bus, so that no stub of
+    # another rail crosses it; only VDD and VBPC lie above the legs
+    buses = bus_rows(["VSS", "VBN", "ref1", "ref2", "IBIAS", "VSS_shield", "VBNC"], ["VDD", "VBPC"])
     leg_row(cell, BIAS_ROW, buses, bias_wiring)
     array = len(BIAS_ROW) * PITCH - PITCH + UNIT_W
     right, reach = bias_devices(cell, array + 2.0, buses)
@@ -506,10 +529,12 @@ def guntra_bias():
     # each bus ends where its last device joins it; the VSS pair spans the block
     spans = {net: (edge, reach.get(net, inner[2])) for net in buses}
     spans.update({net: (0.0, array) for net in ("ref1", "ref2")})
-    spans.update({net: (edge, inner[2]) for net in ("VSS", "VSS_upper")})
+    spans.update({net: (edge, inner[2]) for net in ("VSS", "VSS_shield")})
     draw_buses(cell, buses, spans)
-    for net in ("VSS", "VSS_upper"):
+    for net in ("VSS", "VSS_shield"):
         via(cell, outer[0] + TAP_WIDTH / 2, buses[net], "met1", "met2")
+    vbnc_decoupling(cell, (0.5, buses["VSS"] - 0.3, array - 2.0, leg_height()), buses, array,
+                    rail=("VSS", "VSS_shield"))
     for net in ["VSS", "IBIAS", "VDD", "VBNC", "VBN", "VBPC"]:
         label(cell, "met2", net, edge + 0.2, buses[net])
     return cell
