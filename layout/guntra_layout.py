@@ -904,8 +904,9 @@ DOWN_BUSES = [
     [("VSS", 1.5), ("k", 4.0), ("VSS", 6.5), ("nr", 9.0), ("VSS", 11.5), ("VSS", 14.5)],
     [("VSS", 1.5), ("VSS", 4.5), ("VSS", 7.5), ("nr", 10.0), ("VSS", 11.4), ("k", 12.8), ("VSS", 14.5)],
 ]
-# risers right of the UP ring, left to right
-RISERS = ["a", "pc", "pr", "ITRIM", "vgh", "VBPC", "ng", "VDD"]
+# risers right of the UP ring, left to right; the VSS riser keeps the
+# VSS-side lines vgh and ng away from the VDD-side ones
+RISERS = ["a", "pc", "pr", "ITRIM", "VBPC", "VDD", "VSS", "vgh", "ng"]
 
 
 def pump_plan():
@@ -1215,8 +1216,17 @@ def guntra_cp():
     down_reach["vgh"].append(gh_x)
 
     # Risers, OUT and VSS columns, tracks
+    # The VSS riser spans those of vgh and ng, and takes VSS from the shared
+    # tap through a met2 bridge under the other risers.
+    shield = stops["vgh"] + stops["ng"]
+    rect(cell, "met1", risers["VSS"] - STUB / 2, min(shield + [shared]) - 0.16,
+         risers["VSS"] + STUB / 2, max(shield + [shared]) + 0.16)
+    bus(cell, shared, up_end - 0.6, risers["VSS"] + 0.2, TRACK_W)
+    via(cell, up_end - 0.5, shared, "met1", "met2")
+    via(cell, risers["VSS"], shared, "met1", "met2")
     for net, x in risers.items():
-        riser(cell, x, min(stops[net]), max(stops[net]), stops[net])
+        if net != "VSS":
+            riser(cell, x, min(stops[net]), max(stops[net]), stops[net])
     rect(cell, "met1", out_x - STUB / 2, out_low - 0.15, out_x + STUB / 2, local["OUT"] + 0.16)
     via(cell, out_x, local["OUT"], "met1", "met2")
     rect(cell, "met1", vss_x - STUB / 2, vss_low - 0.16, vss_x + STUB / 2, local["VSS"] + 0.16)
