@@ -135,8 +135,10 @@ def window_frequencies(edges, cycles=10):
 
 # -- Settling time ---------------------------------------------------------------
 
-def settling_time(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
-                  step_ppm=1000.0, locked_ppm=1.0, hold_cycles=20):
+def _last_outside(edges, t0, target_hz, tol_ppm, cycles, step_ppm, locked_ppm, hold_cycles):
+    """Window end times, signed errors in ppm, and the index of the last window
+    after t0 outside tol_ppm, once the record has been checked: locked before
+    t0, stepped after it, settled before its end, and held long enough."""
     t0 = _scalar("t0", t0)
     target_hz = _scalar("target_hz", target_hz)
     tol_ppm = _scalar("tol_ppm", tol_ppm)
@@ -150,7 +152,8 @@ def settling_time(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
 
     edges = _edges("edges", edges)
     end_times, frequencies = window_frequencies(edges, cycles)
-    error_ppm = np.abs(frequencies / target_hz - 1.0) * 1e6
+    signed_ppm = (frequencies / target_hz - 1.0) * 1e6
+    error_ppm = np.abs(signed_ppm)
 
     # locked start
     before = np.nonzero(end_times <= t0)[0]
@@ -183,7 +186,35 @@ def settling_time(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
         raise MeasureError(
             f"record too short: {held} edges after settling at {settled_at:g} s, "
             f"{hold_cycles} needed")
-    return settled_at - t0
+    return t0, tol_ppm, end_times, signed_ppm, int(last)
+
+
+def settling_time(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
+                  step_ppm=1000.0, locked_ppm=1.0, hold_cycles=20):
+    """End of the last ten-cycle window after t0 outside tol_ppm, from t0.
+
+    The answer falls on the window grid: it is the end time of a window."""
+    t0, _, end_times, _, last = _last_outside(edges, t0, target_hz, tol_ppm, cycles,
+                                              step_ppm, locked_ppm, hold_cycles)
+    return end_times[last] - t0
+
+
+def settling_time_interpolated(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
+                               step_ppm=1000.0, locked_ppm=1.0, hold_cycles=20):
+    """Time from t0 of the last tol_ppm crossing of the ten-cycle frequency.
+
+    The record is checked as settling_time checks it. The signed error is
+    taken as linear in the windows' end times between the last window outside
+    tol_ppm and the first one inside, and the answer is where it crosses the
+    tolerance on the side of the one outside. It lies within one window step
+    after settling_time's answer, the end of the last window outside."""
+    t0, tol_ppm, end_times, signed_ppm, last = _last_outside(
+        edges, t0, target_hz, tol_ppm, cycles, step_ppm, locked_ppm, hold_cycles)
+    outside, inside = signed_ppm[last], signed_ppm[last + 1]
+    level = math.copysign(tol_ppm, outside)
+    # |outside| > tol_ppm >= |inside|, so the fraction lies in (0, 1]
+    fraction = (outside - level) / (outside - inside)
+    return end_times[last] + fraction * (end_times[last + 1] - end_times[last]) - t0
 
 
 # -- Phase error -----------------------------------------------------------------

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from guntra.measure import (MeasureError, crossings, peak_to_peak, phase_errors,
-                            read_wrdata, settling_time, window_frequencies)
+                            read_wrdata, settling_time, settling_time_interpolated,
+                            window_frequencies)
 
 CASES     = Path(__file__).parent / "cases"
 
@@ -264,6 +265,56 @@ def test_settle_swapped_edges():
     edges[100], edges[101] = edges[101], edges[100]
     with pytest.raises(MeasureError, match="not strictly increasing"):
         settling_time(edges, T0)
+
+
+# -- settling_time_interpolated --------------------------------------------------
+
+@pytest.mark.parametrize("error_ppm", [-9300.0, 9300.0])
+@pytest.mark.parametrize("tau", [7e-6, 10e-6, 13e-6])
+def test_settle_interpolated_exponential(error_ppm, tau):
+    # linear between windows 0.5 us apart on an exponential: within 5 ns
+    edges = edges_of(step_phase(error_ppm, tau))
+    settle = settling_time_interpolated(edges, T0)
+    assert settle == pytest.approx(exponential_settle(error_ppm, tau), abs=5e-9)
+    on_grid = settling_time(edges, T0)
+    assert on_grid < settle <= on_grid + PERIOD * (1 + 1e-2)
+
+
+@pytest.mark.parametrize("pulses, expected", [
+    # the window mean is linear in its end time at these crossings, so the answers are exact
+    ([(T0, 10e-6, -5000.0), (T0 + 40e-6, 3e-6, 50.0)], 40e-6 + 3e-6 + WINDOW - 1e-6),
+    ([(T0, 10e-6, 5000.0), (T0 + 40e-6, 3e-6, -50.0)], 40e-6 + 3e-6 + WINDOW - 1e-6),
+    # small excursion first, large late step with a 40 ppm tail
+    ([(T0 + 2e-6, 3e-6, -50.0), (T0 + 30e-6, 10e-6, 5000.0), (T0 + 40e-6, 2e-6, 40.0)],
+     40e-6 + 2e-6 + WINDOW - 1.25e-6),
+    ([(T0 + 2e-6, 3e-6, 50.0), (T0 + 30e-6, 10e-6, -5000.0), (T0 + 40e-6, 2e-6, -40.0)],
+     40e-6 + 2e-6 + WINDOW - 1.25e-6),
+])
+def test_settle_interpolated_takes_last_crossing(pulses, expected):
+    settle = settling_time_interpolated(edges_of(pulse_phase(pulses)), T0)
+    assert settle == pytest.approx(expected, abs=1e-9)
+
+
+def test_settle_interpolated_tolerance_scales():
+    edges = edges_of(step_phase(-9300.0, 10e-6))
+    settle = settling_time_interpolated(edges, T0, tol_ppm=20.0)
+    assert settle == pytest.approx(exponential_settle(-9300.0, 10e-6, tol_ppm=20.0), abs=5e-9)
+
+
+@pytest.mark.parametrize("edges, t0, match", [
+    ([], T0, None),
+    ("garbage", T0, None),
+    (None, T0, None),
+    (np.array([0.0, math.nan, 1.0]), T0, None),
+    (edges_of(step_phase(-9300.0, 10e-6)), math.nan, None),
+    (edges_of(step_phase(-9300.0, 10e-6))[:60], T0, "never settled"),
+    (edges_of(step_phase(0.0, 10e-6)), T0, "never stepped"),
+    (edges_of(step_phase(-9300.0, 10e-6, 0.45)), T0, "not started locked"),
+    (edges_of(step_phase(-9300.0, 10e-6))[::-1], T0, "not strictly increasing"),
+])
+def test_settle_interpolated_refuses(edges, t0, match):
+    with pytest.raises(MeasureError, match=match):
+        settling_time_interpolated(edges, t0)
 
 
 # -- phase_errors ----------------------------------------------------------------
