@@ -31,6 +31,7 @@ def main():
     data = measure.read_wrdata(folder / "loop.txt", 4)
     edges = rig.fb_edges(data, vdd)
     settle = measure.settling_time(edges, STEP_AT)
+    settle_interpolated = measure.settling_time_interpolated(edges, STEP_AT)
     (folder / "lock_edges.txt").write_text(
         "# FB rising edges at the macro pin, s; step at {:.9g} s\n".format(STEP_AT)
         + "\n".join(f"{edge:.15e}" for edge in edges) + "\n")
@@ -39,6 +40,7 @@ def main():
           f"at {points} time points, code {code}, preset {phi * 1e3:.1f} ps")
     rig.figure("code", code)
     rig.figure("settle_us", settle * 1e6)
+    rig.figure("settle_interp_us", settle_interpolated * 1e6)
 
 
 if __name__ == "__main__":

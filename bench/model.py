@@ -287,6 +287,12 @@ def main():
 
     # real-number model
     settle = model_lock(folder, code)
+    fb_edges = np.loadtxt(folder / "model_edges.txt", ndmin=1)
+    settle_interpolated = measure.settling_time_interpolated(fb_edges, STEP_AT)
+    # same form as the lock bench's, for tools/agreement.py
+    (folder / "lock_edges.txt").write_text(
+        "# FB rising edges of the loop model, s; step at {:.9g} s\n".format(STEP_AT)
+        + "\n".join(f"{edge:.15e}" for edge in fb_edges) + "\n")
     time, vtune = model_ripple(folder, code)
     amplitude = loop.fundamental(time, vtune, F_REF)
     if not amplitude > 0:
@@ -298,6 +304,7 @@ def main():
     rig.figure("pm_min_deg", margins[worst][1])
     rig.figure("pm_worst_n", worst)
     rig.figure("lock_us", settle * 1e6)
+    rig.figure("lock_interp_us", settle_interpolated * 1e6)
     print("model: pn_1mhz_dbc is an estimate from .noise: the pump's noise with both sources on, "
           "weighted by the reset-pulse duty, with the filter's")
     rig.figure("pn_1mhz_dbc", phase_noise[at])
