@@ -8,8 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 PLOTRUN ?= build/signoff/guntra
+PLOTDIR ?= build/plots
 
-.PHONY: setup tables tables-check gds flow lock plots crossings sweep test signoff check clean
+.PHONY: setup tables tables-check gds flow lock plots docplots crossings sweep test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -40,23 +41,29 @@ flow:
 #-------------------------------------------------------------------------------
 # Typical-corner lock
 #-------------------------------------------------------------------------------
-lock: setup
+lock: setup gds
 	mkdir -p build
+	@echo "lock: production trim, phase presets and the N 850 to 858 lock transient at tt on the extracted blocks, a few minutes on one core"
 	signoff sim $(CONFIG) lock --corner tt | tee build/lock_tt.txt
 	grep -q "settle_us" build/lock_tt.txt
-	$(PYTHON) tools/plot_lock.py $(LOCKRUN) doc/plots/lock_tt.png
+	$(PYTHON) tools/plot_lock.py $(LOCKRUN) $(PLOTDIR)/lock_tt.png
 
 #-------------------------------------------------------------------------------
 # Datasheet curves from the run folders that make signoff leaves
 #-------------------------------------------------------------------------------
+# CI draws into build/plots so the clone stays unchanged; docplots rewrites the
+# committed curves under doc/plots from the same run folders
 plots: setup
-	$(PYTHON) tools/plot_trim.py $(PLOTRUN) doc/plots/trim_atest.png
-	$(PYTHON) tools/plot_updn.py $(PLOTRUN) doc/plots/updn_current.png
-	$(PYTHON) tools/plot_cpgain.py $(PLOTRUN) doc/plots/cpgain.png
-	$(PYTHON) tools/plot_lock.py $(PLOTRUN)/spec/lock/tt doc/plots/lock_tt.png
-	$(PYTHON) tools/plot_model.py open_loop $(PLOTRUN)/spec/model/slow_cold doc/plots/open_loop.png
+	$(PYTHON) tools/plot_trim.py $(PLOTRUN) $(PLOTDIR)/trim_atest.png
+	$(PYTHON) tools/plot_updn.py $(PLOTRUN) $(PLOTDIR)/updn_current.png
+	$(PYTHON) tools/plot_cpgain.py $(PLOTRUN) $(PLOTDIR)/cpgain.png
+	$(PYTHON) tools/plot_lock.py $(PLOTRUN)/spec/lock/tt $(PLOTDIR)/lock_tt.png
+	$(PYTHON) tools/plot_model.py open_loop $(PLOTRUN)/spec/model/slow_cold $(PLOTDIR)/open_loop.png
 	$(PYTHON) tools/plot_model.py phase_noise $(foreach corner,tt slow_cold fast_hot,$(PLOTRUN)/spec/model/$(corner)) \
-	    doc/plots/phase_noise.png
+	    $(PLOTDIR)/phase_noise.png
+
+docplots:
+	$(MAKE) plots PLOTDIR=doc/plots
 
 #-------------------------------------------------------------------------------
 # Crossings of the corner ranges, outside CI
