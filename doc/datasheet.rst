@@ -132,11 +132,16 @@ flow_violations    routing, DRC and antenna violations                   0      
 =================  ====================================================  ============  ===================  ==================  ==========  ======
 
 The goal of the sign-off that the model's lock time agree with the
-transistors' within 15 % at tt is met: 63.75 us on the model and 63.75 us on
-the transistors, 0.0002 % apart. The model also gives 78.25 and 48.75 us at
-slow_cold and fast_hot, the same as the transistors. Every figure of the
-transistor rows lies within the windows of the extractor, which end every
-0.5 us, so equal figures mean settling within the same 0.5 us.
+transistors' within 15 % at tt is met. The settling rows read the end of the
+last ten-cycle window outside 10 ppm, and the windows end every 0.5 us, so
+the model and the transistors both read 63.75, 78.25 and 48.75 us at tt,
+slow_cold and fast_hot. At a finer resolution,
+``signoff sim signoff/guntra.toml lock model --corner tt`` of commit 327bbde
+gives the 10 ppm crossing, interpolated between windows (``settle_interp_us``
+and ``lock_interp_us``), at 64.053 us on the transistors, with the pump, trim
+bank and bias extracted, and at 64.044 us on the model, 0.01 us apart. Over
+the 100 us after the step the ten-cycle FB frequencies of the two differ by
+at most 3.2 ppm, on an excursion of 4,850 ppm (``tools/agreement.py``).
 
 The stretch rows gate nothing. The two missed transistor rows and the missed
 stretch row are listed in ``signoff/pending`` with their reasons and stay
@@ -166,7 +171,7 @@ sub-band chosen so that the step runs from 0.72 to 0.88 V. These are from
 4. Typical curves
 =================
 
-The curves below are drawn by ``make plots`` from the run folders of the
+The curves below are drawn by ``make docplots`` from the run folders of the
 same ``signoff run`` (commit 749dfb7), and each names its run. The lock step
 at tt is on the transistors, with the pump, trim bank and bias extracted.
 VTUNE moves from 0.72 V to 0.88 V, and the divided clock,

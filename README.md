@@ -66,11 +66,16 @@ corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions 
 | flow_hold | hold slack, same | 0 ns min | one run | 0.157 ns | routed | met |
 | flow_violations | routing, DRC and antenna | 0 | one run | 0 | routed | met |
 
-The model agrees with the transistors on the main figure. For the step of the lock row it
-settles in 63.75 us at tt, and the lock bench on the transistors (the pump, trim bank and
-bias extracted) gives 63.75 us in the same run, so the agreement goal (within 15 %) is met at
-0.0002 %. At slow_cold and fast_hot the model gives 78.25 and 48.75 us, as the transistors
-do. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
+The model agrees with the transistors on the main figure, so the agreement goal (within
+15 %) is met. For the step of the lock row,
+`signoff sim signoff/guntra.toml lock model --corner tt` of commit 327bbde gives the
+ten-cycle FB frequency of the lock bench on the transistors (the pump, trim bank and bias
+extracted) and of the model within 3.2 ppm of each other over the 100 us after the step, on
+an excursion of 4,850 ppm. Their 10 ppm crossings,
+interpolated between windows, are 64.053 us on the transistors and 64.044 us on the model,
+0.01 us apart (`tools/agreement.py`). The settling rows read both at the extractor's 0.5 us
+window grid: 63.75, 78.25 and 48.75 us at tt, slow_cold and fast_hot, on the model as on
+the transistors. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
 (commit a6a8229): a step of eight settles in 63.75 to 80.25 us over the corners, and the
 phase margin stays between 56.2 and 57.9 deg.
 
@@ -93,7 +98,7 @@ in `signoff/pending`, which CI prints. The crossing corners of the specification
 `make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
 (doc/crossings.rst): all 44 figures met their rows.
 
-The lock plot below is from the lock bench at tt of the same run, drawn by `make plots`
+The lock plot below is from the lock bench at tt of the same run, drawn by `make docplots`
 (the pump, trim bank and bias extracted). VTUNE moves from 0.72 V to
 0.88 V and the divided-clock frequency, averaged over ten reference cycles, is inside 10 ppm
 from 63.75 us after the step.
@@ -140,16 +145,19 @@ Two commands do all the work on a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python packages, runs the closed-loop lock at tt, prints the settling time and writes `doc/plots/lock_tt.png` |
-| `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, draws the three blocks into `build/gds/` (`make gds`), runs `signoff run` on every configuration in `signoff/` and fails if any fails, draws the datasheet curves from those runs (`make plots`), and prints `signoff/pending` |
+| `make lock` | installs the Python packages, draws the three blocks into `build/gds/` (`make gds`), runs the closed-loop lock at tt (a few minutes on one core), prints the settling time and writes `build/plots/lock_tt.png` |
+| `make check` | installs the Python packages, checks that the sizing tables are current, runs pytest, draws the three blocks (`make gds`), runs `signoff run` on every configuration in `signoff/` and fails if any fails, draws the datasheet curves from those runs into `build/plots/` (`make plots`), and prints `signoff/pending` |
 
-`.ci/run` calls `make check`. Other targets are `make tables` (the gm/ID and gate-delay
+Neither command changes a committed file. `.ci/run` runs `make lock` and then `make check`
+on the clean clone, and fails if either fails or if `git status --porcelain` then lists a
+file. Other targets are `make tables` (the gm/ID and gate-delay
 tables under `sizing/`, made by `guntra/tables.py`), `make test` (pytest alone), `make gds`,
 `make crossings` (the crossing corners, outside CI, into `doc/crossings.rst`), `make sweep`
 (the loop model over N from 714 to 858 at the three corners, outside CI, into
 `doc/model_sweep.csv`), `make flow` (the control register through the OpenROAD flow into
-`build/flow`) and `make plots` (the datasheet curves under `doc/plots/`, drawn from the run
-folders that `make signoff` leaves in `build/signoff/guntra/`).
+`build/flow`), `make plots` (the datasheet curves under `build/plots/`, drawn from the run
+folders that `make signoff` leaves in `build/signoff/guntra/`) and `make docplots` (the same
+curves from the same folders into `doc/plots/`, to be committed).
 
 ## 4. Contents
 
@@ -165,7 +173,7 @@ The repository is laid out as follows.
 | `guntra/` | product code: trim procedure, settling and phase extractors, linear loop and filter fit, sizing tables |
 | `sizing/` | generated gm/ID and gate-delay tables |
 | `layout/` | `guntra_layout.py`, the gdstk script that draws the pump, trim bank and bias |
-| `tools/` | plots, the model sweep, and the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`) |
+| `tools/` | plots, the model sweep, the model's lock step against the transistors' (`agreement.py`), and the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`) |
 | `signoff/` | sign-off configurations (the macro and each drawn block), the locked limits, the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, crossing record, model sweep, plots |
@@ -215,4 +223,5 @@ clone of commit 35d63dd, with an empty HOME, took 17 minutes 21 s on 8 cores and
 SIGNOFF OPEN for `signoff/guntra.toml` (only the rows in `signoff/pending` open, its three
 planted faults caught), SIGNOFF PASS for the three drawn blocks, and the trim layout fault
 caught. Its lock transients took 219, 269 and 210 s of CPU at tt, slow_cold and fast_hot,
-with the same iteration counts as the run above.
+with the same iteration counts as the run above. `.ci/run` now runs `make lock` before `make check`,
+which adds one lock run at tt, a few minutes on one core.
