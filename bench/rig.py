@@ -381,6 +381,8 @@ def supply_sources(ripple=""):
         "vdrv vdrv 0 {vdd}",
         "ibias vdd ibias 10u",
         "rbias vdd ibias 100meg",
+        # a real source's drain couples IBIAS to VDD, which an ideal one hides
+        "cbias vdd ibias 20f",
     ])
 
 
@@ -605,6 +607,14 @@ def read_state(path, t_end):
     return state
 
 
+# The warm run at the preset goes on until the net charge per cycle moves by
+# less than WARM_SETTLED_C from one cycle to the next, in runs of WARM_CHUNK
+# cycles, and fails after WARM_MOST cycles.
+WARM_SETTLED_C = 0.005e-15
+WARM_CHUNK = 3
+WARM_MOST = 45
+
+
 def calibrate_phase(header, code, modulus, cycles=4, spread=0.2, warm=6):
     """Start state and VCO phase preset for zero net pump charge per cycle.
 
@@ -612,18 +622,19 @@ def calibrate_phase(header, code, modulus, cycles=4, spread=0.2, warm=6):
     about 10 mV within 4 us of the first pulse (fast_hot), and meanwhile the
     net charge per cycle moves by 0.05 fC a cycle. A loop started from the
     idle PFD and the DC bias drifted over 1 ppm in its first ten cycles for
-    that alone, so every loop run starts from a state taken after WARM
-    cycles of pulses.
+    that alone, so every loop run starts from a warm state.
 
-    The first warm run, from the idle PFD at no preset, gives the bias lines
-    their state. From it two short runs start 200 ps apart; each cycle's net
-    charge into the filter is paired with that cycle's FB minus REF time at
-    the pins, and the line through the pairs gives the offset at which the
-    charge is zero. The second warm run, from the same state at that preset,
-    settles the filter's ripple too, and its own cycles correct the preset
-    once more. The offset comes from buffer, PFD and pump mismatch and charge
-    injection (about -160 ps at tt), and an error of 3 ps is already 1 ppm.
-    Returns the preset in ns and the state to start from.
+    The first warm run, WARM cycles from the idle PFD at no preset, gives
+    the bias lines a first state. From it two short runs start 200 ps
+    apart; each cycle's net charge into the filter is paired with that
+    cycle's FB minus REF time at the pins, and the line through the pairs
+    gives the offset at which the charge is zero. The second warm run, from
+    the same state at that preset, goes on until the bias lines and the
+    filter's ripple have settled (warm_at_preset), and its last cycles
+    correct the preset once more. The offset comes from buffer, PFD and pump
+    mismatch and charge injection (about -160 ps at tt), and an error of
+    3 ps is already 1 ppm. Returns the preset in ns and the state to start
+    from.
     """
     _, _, state = preset_run(header, code, modulus, 0.0, warm, keep_state=True)
     starts, offsets, charges = [], [], []
@@ -638,7 +649,31 @@ def calibrate_phase(header, code, modulus, cycles=4, spread=0.2, warm=6):
 
     # a later FB edge comes from a smaller phase preset
     phi = (np.mean(starts) + intercept / slope) * 1e9
-    offset, charge, end = preset_run(header, code, modulus, phi, warm, state, keep_state=True)
+    offset, charge, end = warm_at_preset(header, code, modulus, phi, state)
     # the last cycles, where the ripple has settled, give the zero-charge offset
     balance = np.mean(offset[-2:] - charge[-2:] / slope)
     return end["xvco.phi"] + (offset[-1] - balance) * 1e9, end
+
+
+def warm_at_preset(header, code, modulus, phi, state):
+    """Runs of WARM_CHUNK cycles, each from the last one's end, until the net
+    charge per cycle settles; the offsets and charges of every cycle and the
+    state at the end. Each run moves the filter back to the lock point
+    (loop_deck), so the charges compared are those of one run.
+    """
+    offsets, charges = [], []
+    while True:
+        offset, charge, state = preset_run(header, code, modulus, phi, WARM_CHUNK, state,
+                                           keep_state=True)
+        offsets.extend(offset)
+        charges.extend(charge)
+        phi = state["xvco.phi"]
+        changes = np.abs(np.diff(charge))
+        if changes[-1] < WARM_SETTLED_C:
+            break
+        if len(charges) >= WARM_MOST:
+            raise BenchError(f"warm-up: the net charge per cycle still moved by "
+                             f"{changes[-1] * 1e15:.3g} fC after {len(charges)} cycles at the preset")
+    print(f"warm-up: {len(charges)} cycles at the preset, net charge per cycle "
+          + " ".join(f"{value * 1e15:.4f}" for value in charges) + " fC")
+    return np.array(offsets), np.array(charges), state

@@ -6,10 +6,11 @@
 from pathlib import Path
 
 import rig
-from rig import PERIOD, T_ALIGN
-from guntra import measure
+from rig import F_REF, PERIOD, T_ALIGN
+from guntra import loop, measure
 
 QUIET_CYCLES = 10
+KV = 100e6
 RIPPLE_CYCLES = 25
 RIPPLE_PP = 0.1
 
@@ -39,7 +40,7 @@ def main():
     stop = ripple_start + RIPPLE_CYCLES * PERIOD
     square, gate = ripple_source(ripple_start, vdd)
     deck = rig.loop_deck(header, code, 858, stop, phi, rig.VTUNE_LOCK[858],
-                         ripple="0", save=("v(vtune)", "v(vdd)"), state=state,
+                         ripple="0", save=("v(vtune)", "v(vdd)", "v(fb)"), state=state,
                          title="guntra supply ripple")
     deck = deck.replace(
         "vsupply supply 0 0",
@@ -51,16 +52,27 @@ def main():
         ]))
     rig.run(deck, "supply")
 
-    data = measure.read_wrdata(Path(rig.signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 4)
+    data = measure.read_wrdata(Path(rig.signoff_env()["SIGNOFF_DIR"]) / "loop.txt", 6)
     time, tune, supply = data[:, 0], data[:, 1], data[:, 3]
+
+    # locked start: the last ten-cycle window of FB before the ripple
+    locked_ppm = measure.locked_error_ppm(rig.fb_edges(data[:, 4:6], vdd), ripple_start)
+    print(f"supply: FB {locked_ppm:.3f} ppm off 2 MHz over the ten cycles before the ripple")
+
     swing = measure.peak_to_peak(time, supply, ripple_start + PERIOD, stop)
     if not 0.8 * RIPPLE_PP < swing < 1.3 * RIPPLE_PP:
         raise rig.BenchError(f"supply ripple reads {swing * 1e3:.1f} mV peak to peak")
     quiet = measure.peak_to_peak(time, tune, quiet_start, ripple_start)
     rippled = measure.peak_to_peak(time, tune, ripple_start, stop)
+
+    # spur over the ten quiet cycles, 50 ns before the third REF edge to the ripple's start
+    amplitude, spur = loop.reference_spur(time, tune, quiet_start, QUIET_CYCLES, F_REF, KV)
+    print(f"supply: quiet VTUNE {amplitude * 1e6:.3f} uV at 2 MHz after a linear detrend")
+
     rig.figure("code", code)
     rig.figure("vtune_quiet_mvpp", quiet * 1e3)
     rig.figure("vtune_ripple_mvpp", rippled * 1e3)
+    rig.figure("spur_dbc", spur)
 
 
 if __name__ == "__main__":

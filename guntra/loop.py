@@ -161,3 +161,48 @@ def fundamental(time, signal, frequency):
         raise LoopError(f"ripple samples span {cycles:.6g} cycles, not a whole number")
     phasor = np.sum(signal * np.exp(-2j * math.pi * frequency * time)) * 2 / time.size
     return float(abs(phasor))
+
+
+def reference_spur(time, signal, start, cycles, frequency, kv, per_cycle=4000):
+    """Reference spur in dBc of a VCO tuned by signal, and the amplitude of
+    signal's component at frequency, both over whole cycles from start.
+
+    The record is resampled uniformly and a least-squares line is taken out
+    first, so that a slow drift of VTUNE does not read as a spur. The
+    sideband of the narrowband FM is Kv A / 2f.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise LoopError("time and signal must be vectors of one length, 2 samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise LoopError("VTUNE record holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise LoopError("VTUNE record's time is not strictly increasing")
+    for name, value in (("start", start), ("frequency", frequency), ("kv", kv)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise LoopError(f"{name} must be a finite number, got {value!r}")
+    if frequency <= 0 or kv <= 0:
+        raise LoopError(f"frequency and kv must be positive, got {frequency!r} and {kv!r}")
+    for name, value in (("cycles", cycles), ("per_cycle", per_cycle)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise LoopError(f"{name} must be a positive integer, got {value!r}")
+    if per_cycle < 8:
+        raise LoopError(f"per_cycle must be at least 8, got {per_cycle}")
+
+    period = 1 / frequency
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise LoopError(f"window {start:g} to {stop:g} s lies outside the record, "
+                        f"{time[0]:g} to {time[-1]:g} s")
+    uniform = start + np.arange(cycles * per_cycle) * (period / per_cycle)
+    samples = np.interp(uniform, time, signal)
+
+    # linear detrend over the window
+    slope, intercept = np.polyfit(uniform - start, samples, 1)
+    samples = samples - (intercept + slope * (uniform - start))
+
+    amplitude = fundamental(uniform, samples, frequency)
+    if not amplitude > 0:
+        raise LoopError(f"VTUNE record has no component at {frequency:g} Hz")
+    return amplitude, 20 * math.log10(kv * amplitude / (2 * frequency))

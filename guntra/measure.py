@@ -133,6 +133,29 @@ def window_frequencies(edges, cycles=10):
     return end_times, cycles / (end_times - edges[:-cycles])
 
 
+# -- Locked start ----------------------------------------------------------------
+
+def locked_error_ppm(edges, until, target_hz=2e6, cycles=10, locked_ppm=1.0):
+    """Error of the last window of cycles edges that ends by until, in ppm of
+    target_hz; raises when there is none or it is more than locked_ppm off."""
+    until = _scalar("until", until)
+    target_hz = _scalar("target_hz", target_hz)
+    locked_ppm = _scalar("locked_ppm", locked_ppm)
+    if target_hz <= 0.0 or locked_ppm < 0.0:
+        raise MeasureError(f"limits out of order: target_hz {target_hz}, locked_ppm {locked_ppm}")
+
+    end_times, frequencies = window_frequencies(edges, cycles)
+    before = np.nonzero(end_times <= until)[0]
+    if before.size == 0:
+        raise MeasureError(f"not started locked: no {cycles}-cycle window ends by {until:g} s")
+    error_ppm = abs(frequencies[before[-1]] / target_hz - 1.0) * 1e6
+    if error_ppm > locked_ppm:
+        raise MeasureError(
+            f"not started locked: the window ending at {end_times[before[-1]]:g} s "
+            f"is {error_ppm:.3g} ppm off, limit {locked_ppm:g} ppm")
+    return float(error_ppm)
+
+
 # -- Settling time ---------------------------------------------------------------
 
 def settling_time(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
@@ -149,17 +172,9 @@ def settling_time(edges, t0, target_hz=2e6, tol_ppm=10.0, cycles=10,
             f"step_ppm {step_ppm}, locked_ppm {locked_ppm}")
 
     edges = _edges("edges", edges)
+    locked_error_ppm(edges, t0, target_hz, cycles, locked_ppm)
     end_times, frequencies = window_frequencies(edges, cycles)
     error_ppm = np.abs(frequencies / target_hz - 1.0) * 1e6
-
-    # locked start
-    before = np.nonzero(end_times <= t0)[0]
-    if before.size == 0:
-        raise MeasureError(f"not started locked: no {cycles}-cycle window ends by t0 = {t0:g} s")
-    if error_ppm[before[-1]] > locked_ppm:
-        raise MeasureError(
-            f"not started locked: the window ending at {end_times[before[-1]]:g} s "
-            f"is {error_ppm[before[-1]]:.3g} ppm off, limit {locked_ppm:g} ppm")
 
     # step seen
     after = np.nonzero(end_times > t0)[0]

@@ -9,7 +9,7 @@ import pytest
 
 from guntra.loop import (Filter, LoopError, crossover, filter_admittance, fit_filter,
                          fundamental, open_loop, open_loop_phase_deg, phase_noise_dbc,
-                         resistor_noise)
+                         reference_spur, resistor_noise)
 
 PERIOD  = 500e-9
 KV      = 100e6
@@ -152,3 +152,53 @@ def test_fundamental_refuses_part_cycles_and_gaps():
         fundamental(time, np.zeros(time.size), 2e6)
     with pytest.raises(LoopError):
         fundamental(samples(2), np.full(400, np.nan), 2e6)
+
+
+# -- Reference spur --------------------------------------------------------------
+
+def simulator_time(end, seed=3):
+    """Uneven time points, as a transient gives them."""
+    steps = np.random.default_rng(seed).uniform(0.2e-9, 2e-9, int(end / 0.5e-9))
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_spur_of_known_ripple():
+    # 10 uV at 2 MHz: Kv A / 2f = 2.5e-4, -72.04 dBc
+    time = simulator_time(6e-6)
+    tune = 0.88 + 10e-6 * np.cos(2 * math.pi * 2e6 * (time - 1e-6)) + 30e-6 * np.cos(2 * math.pi * 4e6 * time)
+    amplitude, spur = reference_spur(time, tune, 1e-6, 8, 2e6, KV)
+    assert amplitude == pytest.approx(10e-6, rel=2e-3)
+    assert spur == pytest.approx(20 * math.log10(2.5e-4), abs=0.02)
+
+
+def test_spur_ripple_on_a_ramp():
+    time = simulator_time(6e-6)
+    ripple = 10e-6 * np.sin(2 * math.pi * 2e6 * time + 0.4)
+    _, alone = reference_spur(time, 0.88 + ripple, 1e-6, 8, 2e6, KV)
+    _, drifting = reference_spur(time, 0.88 + 2e3 * time + ripple, 1e-6, 8, 2e6, KV)
+    # a line fitted to a sine over eight whole cycles takes at most 1 % of it
+    assert drifting == pytest.approx(alone, abs=0.1)
+    assert alone == pytest.approx(-72.04, abs=0.1)
+
+
+def test_spur_of_a_ramp_is_nothing():
+    time = simulator_time(6e-6)
+    amplitude, spur = reference_spur(time, 0.8 + 2e3 * time, 1e-6, 8, 2e6, KV)
+    assert amplitude < 1e-12
+    assert spur < -190
+
+
+@pytest.mark.parametrize("time, tune, start, cycles", [
+    (samples(4), np.zeros(800), 0.0, 5),
+    (samples(4), np.zeros(800), -1e-9, 2),
+    (samples(4), np.zeros(799), 0.0, 2),
+    (samples(4), np.full(800, np.nan), 0.0, 2),
+    (samples(4)[::-1], np.zeros(800), 0.0, 2),
+    (samples(4), np.zeros(800), 0.0, 0),
+    (samples(4), np.zeros(800), 0.0, 2.0),
+    (samples(4), np.zeros(800), None, 2),
+    ([], [], 0.0, 2),
+])
+def test_spur_refuses_garbled_input(time, tune, start, cycles):
+    with pytest.raises(LoopError):
+        reference_spur(time, tune, start, cycles, 2e6, KV)

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from guntra.measure import (MeasureError, crossings, peak_to_peak, phase_errors,
-                            read_wrdata, settling_time, window_frequencies)
+from guntra.measure import (MeasureError, crossings, locked_error_ppm, peak_to_peak,
+                            phase_errors, read_wrdata, settling_time, window_frequencies)
 
 CASES     = Path(__file__).parent / "cases"
 
@@ -353,3 +353,40 @@ def test_peak_to_peak_window(signal, tail):
 def test_peak_to_peak_refuses(t, v, start, stop):
     with pytest.raises(MeasureError):
         peak_to_peak(t, v, start, stop)
+
+
+# -- locked_error_ppm ------------------------------------------------------------
+
+def test_locked_error_of_known_offset():
+    edges = np.arange(12) * PERIOD * (1 - 0.6e-6)
+    assert locked_error_ppm(edges, edges[-1]) == pytest.approx(0.6, rel=1e-6)
+    slow = np.arange(12) * PERIOD * (1 + 0.3e-6)
+    assert locked_error_ppm(slow, slow[-1]) == pytest.approx(0.3, rel=1e-4)
+
+
+def test_locked_error_judges_last_window_by_until():
+    # one slow cycle: the windows holding it read 0.8 ppm low in frequency
+    edges = np.concatenate([np.arange(12) * PERIOD, 11 * PERIOD + (1 + 8e-6) * PERIOD
+                            + np.arange(10) * PERIOD])
+    assert locked_error_ppm(edges, edges[10]) == pytest.approx(0.0, abs=1e-6)
+    assert locked_error_ppm(edges, edges[12]) == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("ppm", [1.5, -1.5])
+def test_locked_error_refuses_unlocked(ppm):
+    edges = np.arange(12) * PERIOD * (1 + 1e-6 * ppm)
+    with pytest.raises(MeasureError, match="not started locked"):
+        locked_error_ppm(edges, edges[-1])
+
+
+@pytest.mark.parametrize("edges, until", [
+    (np.arange(10) * PERIOD, 1.0),
+    (np.arange(12) * PERIOD, 5 * PERIOD),
+    ([], 1.0),
+    ([0.0, math.nan] + [PERIOD * k for k in range(2, 12)], 1.0),
+    (np.arange(12)[::-1] * PERIOD, 1.0),
+    (np.arange(12) * PERIOD, None),
+])
+def test_locked_error_refuses_garbled(edges, until):
+    with pytest.raises(MeasureError):
+        locked_error_ppm(edges, until)

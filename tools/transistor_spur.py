@@ -3,11 +3,8 @@
 # transistor_spur.py  reference spur of the supply bench's quiet VTUNE
 # ------------------------------------------------------------------------------
 
-import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -16,20 +13,20 @@ from guntra import loop, measure  # noqa: E402
 PERIOD = 500e-9
 T_ALIGN = 20e-9
 KV = 100e6
-CYCLES = 8
-PER_CYCLE = 4000
+CYCLES = 10
 
-# the supply bench's quiet window starts 1.9 periods after the first REF edge
+# the supply bench's ten quiet cycles, from 50 ns before the third REF edge
 QUIET_START = T_ALIGN + 1.9 * PERIOD
 
 
 def spur_dbc(folder):
-    data = measure.read_wrdata(folder / "loop.txt", 4)
-    time = QUIET_START + np.arange(CYCLES * PER_CYCLE) * (PERIOD / PER_CYCLE)
-    if time[-1] > data[-1, 0]:
-        raise measure.MeasureError(f"{folder}: the run ends before {CYCLES} quiet cycles")
-    amplitude = loop.fundamental(time, np.interp(time, data[:, 0], data[:, 1]), 1 / PERIOD)
-    return amplitude, 20 * math.log10(KV * amplitude * PERIOD / 2)
+    """The supply bench's spur_dbc, from its loop.txt: VTUNE, VDD and FB, or
+    VTUNE and VDD in a run from before FB was kept."""
+    try:
+        data = measure.read_wrdata(folder / "loop.txt", 6)
+    except measure.MeasureError:
+        data = measure.read_wrdata(folder / "loop.txt", 4)
+    return loop.reference_spur(data[:, 0], data[:, 1], QUIET_START, CYCLES, 1 / PERIOD, KV)
 
 
 def main():
