@@ -38,6 +38,8 @@ vsupply vdd   0 {vdd}
 vdrv    vdrv  0 {vdd}
 ibias   vdd   ibias 10u
 rbias   vdd   ibias 100meg
+* a real current source's drain couples IBIAS to VDD
+cbias   vdd   ibias 20f
 vtrim0  trim0 0 {vdd * (code - 2 * floor(code / 2))}
 vtrim1  trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vtrim2  trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
