@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,3 +88,43 @@ def test_inner_nodes_joined_with_their_capacitors():
 def test_chain_merge_refuses_unread_parameters():
     with pytest.raises(rig.BenchError):
         rig.merge_chains(CHAINS.replace("w=0.42 l=0.15\nX2", "w=0.42 l=0.15 nf\nX2"))
+
+
+# -- Warm-up at the phase preset -------------------------------------------------
+
+def warm_runs(monkeypatch, charges):
+    """warm_at_preset over preset runs whose net charges per cycle are charges."""
+    calls = []
+
+    def preset_run(header, code, modulus, phi, cycles, state=None, keep_state=False):
+        start = len(calls) * cycles
+        calls.append(phi)
+        chunk = np.array(charges[start:start + cycles])
+        return np.zeros(cycles), chunk, {"xvco.phi": phi + 1.0}
+
+    monkeypatch.setattr(rig, "preset_run", preset_run)
+    return calls
+
+
+def test_warm_up_stops_once_charge_settles(monkeypatch):
+    # 1 fC decaying by 0.7 a cycle: 0.0059 fC from cycle 11 to 12, 0.0042 fC
+    # from 12 to 13, so the run of cycles 12 to 14 is the last
+    charges = [1e-15 * 0.7 ** k for k in range(60)]
+    calls = warm_runs(monkeypatch, charges)
+    _, charge, state = rig.warm_at_preset("", 7, 858, 0.0, {})
+    assert len(charge) == 15
+    assert charge[-1] == pytest.approx(1e-15 * 0.7 ** 14)
+    # each run goes on from the phase at which the last one ended
+    assert calls == [0.0, 1.0, 2.0, 3.0, 4.0] and state["xvco.phi"] == 5.0
+
+
+def test_warm_up_judges_the_change_not_the_level(monkeypatch):
+    warm_runs(monkeypatch, [2e-15] * 60)
+    _, charge, _ = rig.warm_at_preset("", 7, 858, 0.0, {})
+    assert len(charge) == rig.WARM_CHUNK
+
+
+def test_warm_up_fails_when_charge_keeps_moving(monkeypatch):
+    warm_runs(monkeypatch, [0.01e-15 * k for k in range(200)])
+    with pytest.raises(rig.BenchError, match="still moved"):
+        rig.warm_at_preset("", 7, 858, 0.0, {})
