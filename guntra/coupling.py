@@ -121,11 +121,11 @@ def other_rail(line, rail, wires):
     return found
 
 
-def line_ratios(blocks):
+def line_ratios(blocks, lines=LINES):
     """For each bias line, summed over the blocks it runs through: its
     decoupling, its wiring to the other rail and their ratio."""
     table = {}
-    for line, rail in LINES.items():
+    for line, rail in lines.items():
         own, across, seen = 0.0, {}, False
         for wires, devices in blocks:
             nets = {net for pair in wires for net in pair} | {n for d in devices for n in d["nets"]}
