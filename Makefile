@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 PLOTRUN ?= build/signoff/guntra
 
-.PHONY: setup tables tables-check gds flow lock plots crossings sweep test signoff check clean
+.PHONY: setup tables tables-check gds flow lock plots crossings sweep partition test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -72,6 +72,12 @@ sweep: setup gds
 	    signoff sim $(CONFIG) model --corner $$corner --out build/sweep/$$corner || exit 1; \
 	done
 	$(PYTHON) tools/sweep.py build/sweep doc/model_sweep.csv
+
+#-------------------------------------------------------------------------------
+# Each drawn block's share of the supply figures, outside CI
+#-------------------------------------------------------------------------------
+partition: setup gds
+	$(PYTHON) tools/partition.py doc/supply_partition.rst
 
 #-------------------------------------------------------------------------------
 # Checks
