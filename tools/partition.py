@@ -1,33 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# partition.py  each drawn block's share of the supply bench's figures
+# partition.py  each drawn block's share of the supply figures
 # ------------------------------------------------------------------------------
-# make partition (outside CI) runs the supply bench of signoff/guntra.toml at
-# tt, slow_cold and fast_hot in these variants, at most three ngspice runs at
-# a time, each in its own --out folder build/partition/COMMIT/VARIANT/CORNER:
-#
-#   extracted            the configuration as it is (pump, bias, trim bank drawn)
-#   schematic            every block as its schematic (--schematic)
-#   BLOCK_schematic      that block alone as schematic, the others extracted
-#   BLOCK_extracted      that block alone extracted, the others as schematics
-#   split_all, split_none, split_pfd, split_trim
-#                        tools/supply_split.py on the extracted blocks: the
-#                        ripple on every block, on none, on the PFD's own
-#                        supply or on the trim bank's own supply
-#   cp_copy, cp_out, cp_vddside_vss, cp_wires
-#                        the pump's extraction (from the extracted tt run) as
-#                        an edited copy under build/variants/: nothing dropped,
-#                        OUT's couplings to its inner and gate nets and VDD,
-#                        the VDD-side nets' couplings to VSS, every wire
-#                        capacitor (--no-carriers leaves these out); run by
-#                        tools/supply_split.py bench, which inlines the
-#                        netlist key's include for bench/rig.py
-#
-# The variant configurations are copies of signoff/guntra.toml under
-# build/partition/COMMIT/configs/ with [[cell]] layout keys removed, or a
-# netlist key in place of the pump's, or the split benches added. The tool
-# then writes the record (doc/supply_partition.rst) and fails if the split
-# copy's all and none runs do not reproduce the supply bench within 0.05 mV.
 
 import argparse
 import math
@@ -62,6 +36,9 @@ CARRIERS = (
      lambda a, b: True),
 )
 
+RIPPLE = "vtune_ripple_mvpp"
+QUIET = "vtune_quiet_mvpp"
+CARRIERS_BY_NAME = {name: test for name, _, test in CARRIERS}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -154,8 +131,8 @@ def drop_capacitors(text, test):
     return "\n".join(kept) + "\n", count, total, largest
 
 
-def carrier_netlists(source, commit):
-    """The edited copies under build/variants/: name, path, dropped count and fF."""
+def carrier_netlists(source, commit, write=True):
+    """The edited copies under build/variants/: name, path, dropped count, fF, largest."""
     text = source.read_text()
     first, _, rest = text.partition("\n")
     made = []
@@ -165,6 +142,9 @@ def carrier_netlists(source, commit):
             raise SystemExit(f"carrier group {name}: no capacitor of the pump matched")
         body = edited.partition("\n")[2]
         path = ROOT / f"build/variants/guntra_cp_{name}.spice"
+        if not write:
+            made.append((name, about, path, count, total, largest))
+            continue
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"{first}\n* edited by tools/partition.py from {source.relative_to(ROOT)} "
                         f"(commit {commit}): dropped {count} capacitors, {total:.2f} fF: {about}\n{body}")
@@ -179,6 +159,7 @@ class Run:
     def __init__(self, variant, corner, config, bench, folder, extracted, schematic=False, pump_cs=None):
         self.variant, self.corner, self.config, self.bench = variant, corner, config, bench
         self.folder, self.extracted, self.schematic, self.pump_cs = folder, extracted, schematic, pump_cs
+        self.config = str(Path(config).relative_to(ROOT)) if Path(config).is_absolute() else config
         self.figures, self.failure, self.seconds = {}, None, 0.0
 
     def command(self):
@@ -187,6 +168,7 @@ class Run:
         return words + (["--schematic"] if self.schematic else [])
 
     def execute(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
         start = time.monotonic()
         result = subprocess.run(self.command(), cwd=ROOT, capture_output=True, text=True)
         self.seconds = time.monotonic() - start
@@ -196,6 +178,11 @@ class Run:
         state = self.failure or ", ".join(f"{k}={v:.4g}" for k, v in self.figures.items())
         print(f"partition: {self.variant} {self.corner} in {self.seconds:.0f} s: {state}", flush=True)
         return self
+
+    def reread(self):
+        log = self.folder / "partition.log"
+        self.output = log.read_text(errors="replace") if log.exists() else ""
+        self.read(None)
 
     def read(self, status):
         run = self.folder / f"spec/{self.bench}/{self.corner}"
@@ -246,7 +233,9 @@ def mv(value):
 
 
 def signed(value):
-    return "-" if value is None or not math.isfinite(value) else f"{value:+.2f}"
+    if value is None or not math.isfinite(value):
+        return "-"
+    return "0.00" if abs(value) < 0.005 else f"{value:+.2f}"
 
 
 def figure(runs, variant, corner, name):
@@ -261,21 +250,21 @@ def difference(runs, first, second, corner, name, second_name=None):
     return None if a is None or b is None else a - b
 
 
-def write_record(path, runs, corners, commit, tree, checks, carriers, seconds, jobs):
+def write_record(path, runs, corners, commit, tree, checks, carriers, minutes, jobs):
     base = f"build/partition/{commit}"
-    state = {"cp": "pump", "bias": "bias", "trim": "trim bank"}
-    columns = list(corners)
+    names = {"cp": "pump", "bias": "bias", "trim": "trim bank"}
 
-    def pair(a, b, form=None):
-        form = form or mv
+    def pair(a, b, form=mv):
         return f"{form(a)} / {form(b)}"
 
     def row(variant, *lead):
-        cells = []
-        for corner in corners:
-            cells.append(pair(figure(runs, variant, corner, "vtune_ripple_mvpp"),
-                              figure(runs, variant, corner, "vtune_quiet_mvpp")))
+        cells = [pair(figure(runs, variant, corner, RIPPLE), figure(runs, variant, corner, QUIET))
+                 for corner in corners]
         return (*lead, *cells, f"{variant}/")
+
+    def change(first, second, corner):
+        return pair(difference(runs, first, second, corner, RIPPLE),
+                    difference(runs, first, second, corner, QUIET), signed)
 
     exchange = [row("extracted", "extracted", "extracted", "extracted"),
                 row("schematic", "schematic", "schematic", "schematic")]
@@ -288,75 +277,74 @@ def write_record(path, runs, corners, commit, tree, checks, carriers, seconds, j
     for block in DRAWN:
         for label, first, second in (("schematic to extracted, others schematic", f"{block}_extracted", "schematic"),
                                      ("extracted to schematic, others extracted", f"{block}_schematic", "extracted")):
-            cells = []
-            for corner in corners:
-                cells.append(pair(difference(runs, first, second, corner, "vtune_ripple_mvpp"),
-                                  difference(runs, first, second, corner, "vtune_quiet_mvpp"), signed))
-            shares.append((state[block], label, *cells))
+            shares.append((names[block], label, *(change(first, second, corner) for corner in corners)))
 
-    split_rows = [row(f"split_{which}", {"all": "every block", "none": "no block", "pfd": "PFD",
-                                         "trim": "trim bank"}[which]) for which in SPLIT]
-    split_shares = []
-    for which, name in (("pfd", "PFD"), ("trim", "trim bank")):
-        cells = []
-        for corner in corners:
-            cells.append(signed(difference(runs, f"split_{which}", "split_none", corner, "vtune_ripple_mvpp")))
-        split_shares.append((name, *cells))
-
+    supplies = {"all": "every block", "none": "no block", "pfd": "PFD", "trim": "trim bank"}
+    split_rows = [row(f"split_{which}", supplies[which]) for which in SPLIT]
+    split_shares = [(supplies[which], *(signed(difference(runs, f"split_{which}", "split_none", corner, RIPPLE))
+                                        for corner in corners))
+                    for which in ("pfd", "trim")]
     check_rows = [(corner, what, mv(a), mv(b), signed(None if a is None or b is None else a - b), verdict)
                   for corner, what, a, b, verdict in checks]
 
-    failed = [run for run in runs.values() if run.failure]
     parts = [
         ".. Generated by tools/partition.py (make partition); do not edit.",
         "",
-        "=============================================",
+        "==============================================",
         "Guntra supply ripple: each drawn block's share",
-        "=============================================",
+        "==============================================",
         "",
-        "The supply bench (``signoff sim signoff/guntra.toml supply``) runs the locked loop at",
-        "N = 858 for ten reference cycles without ripple and then 25 cycles with 100 mV of square",
-        "ripple on VDD, and prints the peak-to-peak VTUNE of each stretch: ripple and quiet, in mV.",
-        "Each corner's column of the tables below gives the two as ripple / quiet.",
-        f"Every figure here is from one such run on commit {commit}{tree}, outside CI, by",
-        "``make partition``. The run of each figure is its commit and variant: the folder",
-        f"``{base}/VARIANT/CORNER/`` holds the run's decks, netlists and logs, and",
-        f"``{base}/configs/`` the configurations that the variants ran.",
+        "The supply bench runs the locked loop at N = 858 for ten reference cycles without ripple",
+        "and then for 25 cycles with 100 mV of square ripple on VDD. It prints the peak-to-peak",
+        "VTUNE of each stretch as the ripple and quiet figures. The pump (``guntra_cp``), the bias",
+        "(``guntra_bias``) and the trim bank (``guntra_trim``) are drawn, and each figure below is",
+        "the supply bench with some of them extracted and the others as schematics. The PFD, the",
+        "filter and the kit buffers are schematics in every run.",
         "",
-        "The pump (``guntra_cp``), the bias (``guntra_bias``) and the trim bank (``guntra_trim``)",
-        "are drawn; the PFD, the filter and the kit buffers are schematics in every run. Each",
-        "variant but the first two is a copy of ``signoff/guntra.toml`` with the ``layout`` key of",
-        "the blocks named schematic removed. The table gives each variant's figures, with its",
-        "blocks and its run.",
+        f"Every run was made by ``make partition`` on commit {commit}{tree}, outside CI, at tt,",
+        "slow_cold and fast_hot. The run of a figure is named by its commit and variant, and its",
+        f"folder ``{base}/VARIANT/CORNER/`` holds its decks, netlists and logs. The variants'",
+        f"configurations are in ``{base}/configs/``. Each corner's column gives the ripple and",
+        "quiet figures in mV, as ripple / quiet.",
         "",
-        rst_table(("Pump", "Bias", "Trim bank", *columns, "Run"), exchange),
+        "1. Blocks exchanged",
+        "===================",
         "",
-        "A block's share is the figure's change when that block alone goes from schematic to",
-        "extracted with the others as schematics, and when it goes from extracted to schematic",
-        "with the others extracted; a negative change in the second means that the block's",
-        "extraction adds that much. The table gives each share in mV.",
+        "Each variant is a copy of ``signoff/guntra.toml`` with the ``layout`` key removed from",
+        "every block run as schematic. The first two rows are the configuration as it is and its",
+        "``--schematic`` run. The figures of each variant are given below.",
         "",
-        rst_table(("Block", "Change", *columns), shares),
+        rst_table(("Pump", "Bias", "Trim bank", *corners, "Run"), exchange),
         "",
-        "The PFD and the trim bank hand no rail-referenced line to another block, so each also",
-        "runs on a supply of its own (``tools/supply_split.py``, the supply bench on a copy of the",
-        "top level with the PFD's and the trim bank's VDD on pins of their own): the ripple reaches",
-        "that block alone, and the bias, pump and filter sit on a clean supply beside it, each",
-        "supply through its own 1 Ohm. Bias and pump stay on one supply, because VBPC is made in the",
-        "bias and decoupled in the pump. All blocks are extracted as in the first row above. The",
-        "table gives the figures with the ripple on each supply.",
+        "A block's share is the change in a figure when that block alone goes from schematic to",
+        "extracted with the others as schematics, or from extracted to schematic with the others",
+        "extracted. In the second case a negative change is what the block's extraction adds.",
+        "The shares are given below in mV.",
         "",
-        rst_table(("Ripple on", *columns, "Run"), split_rows),
+        rst_table(("Block", "Change", *corners), shares),
         "",
-        "The copy's runs with the ripple on every block and on none must reproduce the supply",
-        f"bench within {TOLERANCE_MV} mV: the first its ripple and quiet figures, the second its quiet",
-        "figure in both its stretches, since nothing is rippled. The pump's unedited copy through",
-        "the netlist key (below) must reproduce it too. The table gives each check.",
+        "2. Ripple on one block's own supply",
+        "===================================",
+        "",
+        "The PFD and the trim bank hand no rail-referenced line to another block, so each is also",
+        "run with the ripple on a supply of its own. ``tools/supply_split.py`` runs the supply",
+        "bench on a copy of the top level in which the PFD and the trim bank have VDD pins of",
+        "their own. The rippled supply then feeds that block alone, and the bias, pump and filter",
+        "sit on a clean supply beside it, each supply through its own 1 Ohm. Bias and pump stay on",
+        "one supply, because VBPC is made in the bias and decoupled in the pump. Every drawn block",
+        "is extracted. The figures are given below.",
+        "",
+        rst_table(("Ripple on", *corners, "Run"), split_rows),
+        "",
+        f"The copy must reproduce the supply bench within {TOLERANCE_MV} mV. With the ripple on every",
+        "block it must give the bench's ripple and quiet figures, and with the ripple on no block",
+        "it must give the bench's quiet figure in both stretches. The unedited pump of section 3",
+        "must give the bench's figures too. Each check is listed below.",
         "",
         rst_table(("Corner", "Check", "Copy", "Bench", "Change", "Verdict"), check_rows),
         "",
-        "With the ripple on one block's own supply, the ripple figure rises above the run with",
-        "the ripple on no block by the amount below, in mV.",
+        "The share of the ripple on one block's own supply is the rise in the ripple figure over",
+        "the run with the ripple on no block. It is given below in mV.",
         "",
         rst_table(("Ripple on", *corners), split_shares),
     ]
@@ -365,37 +353,34 @@ def write_record(path, runs, corners, commit, tree, checks, carriers, seconds, j
         carrier_rows = [row(f"cp_{name}", about, str(count), f"{total:.2f}",
                             f"{largest[0]}, {largest[1]:.2f} fF" if largest else "-")
                         for name, about, _, count, total, largest in made]
-        carrier_change = []
-        for name, *_ in made:
-            cells = []
-            for corner in corners:
-                cells.append(pair(difference(runs, f"cp_{name}", "extracted", corner, "vtune_ripple_mvpp"),
-                                  difference(runs, f"cp_{name}", "extracted", corner, "vtune_quiet_mvpp"), signed))
-            carrier_change.append((name, *cells))
+        carrier_change = [(name, *(change(f"cp_{name}", "extracted", corner) for corner in corners))
+                          for name, *_ in made]
         parts += [
             "",
-            "The pump's carriers are found by dropping groups of its extracted capacitors. Each",
-            f"group is dropped from a copy of ``{source}``, the pump's extraction of the first",
-            "row's tt run, written under ``build/variants/`` as ``guntra_cp_GROUP.spice``, and the",
-            "copy runs through a configuration whose pump ``[[cell]]`` names it by its ``netlist``",
-            "key in place of ``layout``; the bias and the trim bank stay extracted. Such a key reaches",
-            "the bench as an ``.include`` line, which ``bench/rig.py`` does not read, so these runs",
-            "take the supply bench through ``tools/supply_split.py bench``, which writes the included",
-            "netlist out in place and changes nothing else. The copy with nothing dropped checks",
-            "that route against the first row. The table gives each group,",
-            "the count and sum of the capacitors dropped, the largest of them, and the figures.",
+            "3. The pump's carriers",
+            "======================",
             "",
-            rst_table(("Dropped", "Count", "fF", "Largest", *columns, "Run"), carrier_rows),
+            "Groups of the pump's extracted capacitors are dropped from copies of",
+            f"``{source}``, the extraction of the extracted variant's",
+            "tt run, written as ``build/variants/guntra_cp_GROUP.spice``. Each copy runs through a",
+            "configuration whose pump ``[[cell]]`` has a ``netlist`` key in place of ``layout``, with",
+            "the bias and the trim bank extracted. Such a key reaches the bench as an ``.include``",
+            "line, which ``bench/rig.py`` does not read, so these runs take the supply bench through",
+            "``tools/supply_split.py bench``. It writes the included netlist out in place and changes",
+            "nothing else, and the copy with nothing dropped checks that route. Each group is given",
+            "below with the count and sum of the capacitors dropped, the largest of them, and the",
+            "figures.",
             "",
-            "The table gives each group's change against the pump as extracted, in mV.",
+            rst_table(("Dropped", "Count", "fF", "Largest", *corners, "Run"), carrier_rows),
             "",
-            rst_table(("Group", *columns), carrier_change),
+            "Each group's change against the extracted pump is given below in mV.",
+            "",
+            rst_table(("Group", *corners), carrier_change),
         ]
-    parts += [
-        "",
-        f"The {len(runs)} runs took {seconds / 60:.0f} minutes, at most {jobs} at a time, "
-        "each ngspice run on one thread.",
-    ]
+    if minutes is not None:
+        parts += ["", f"The {len(runs)} runs took {minutes:.0f} minutes, at most {jobs} at a time and each "
+                      "ngspice run on one thread."]
+    failed = [run for run in runs.values() if run.failure]
     if failed:
         parts += ["", "These runs failed, and their figures stand as a dash above.", ""]
         parts += [f"- ``{run.variant}`` at ``{run.corner}``: {run.failure}" for run in failed]
@@ -405,116 +390,149 @@ def write_record(path, runs, corners, commit, tree, checks, carriers, seconds, j
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+def plan(base, corners):
+    """Every run of the set but the carriers."""
+    configs = base / "configs"
+    every = set(DRAWN.values())
+    variants = [("extracted", CONFIG, BENCH, every, False),
+                ("schematic", CONFIG, BENCH, set(), True)]
+    split = configs / "split.toml"
+    for which in ("all", "none"):
+        variants.append((f"split_{which}", split, f"supply_split_{which}", every, False))
+    for block, cell in DRAWN.items():
+        for kind, schematic in (("schematic", {cell}), ("extracted", every - {cell})):
+            variants.append((f"{block}_{kind}", configs / f"{block}_{kind}.toml", BENCH, every - schematic, False))
+    for which in ("pfd", "trim"):
+        variants.append((f"split_{which}", split, f"supply_split_{which}", every, False))
+    runs = {}
+    for variant, config, bench, extracted, schematic in variants:
+        for corner in corners:
+            runs[(variant, corner)] = Run(variant, corner, str(config), bench, base / variant / corner,
+                                          extracted, schematic)
+    return runs
+
+
+def write_configs(text, base):
+    configs = base / "configs"
+    configs.mkdir(parents=True, exist_ok=True)
+    (configs / "split.toml").write_text(variant_config(text, benches=split_benches()))
+    for block, cell in DRAWN.items():
+        (configs / f"{block}_schematic.toml").write_text(variant_config(text, schematic=[cell]))
+        others = sorted(set(DRAWN.values()) - {cell})
+        (configs / f"{block}_extracted.toml").write_text(variant_config(text, schematic=others))
+
+
+def carrier_runs(text, base, corners, source, commit, write):
+    """The pump's edited copies and their runs."""
+    made = carrier_netlists(source, commit, write)
+    runs = {}
+    for name, about, path, count, total, largest in made:
+        config = base / "configs" / f"cp_{name}.toml"
+        if write:
+            config.write_text(variant_config(text, netlist=str(path.relative_to(ROOT)),
+                                             benches=split_benches(("bench",))))
+        kept = len(re.findall(r"(?m)^[cC]\S*\s", subcircuit(drop_capacitors(source.read_text(),
+                                                                               CARRIERS_BY_NAME[name])[0],
+                                                               DRAWN["cp"])))
+        for corner in corners:
+            runs[(f"cp_{name}", corner)] = Run(f"cp_{name}", corner, str(config), "supply_split_bench",
+                                               base / f"cp_{name}" / corner, set(DRAWN.values()), pump_cs=kept)
+    return made, runs
+
+
 def main():
     parser = argparse.ArgumentParser(description="each drawn block's share of the supply figures")
     parser.add_argument("record", type=Path, help="the record to write, doc/supply_partition.rst")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--no-carriers", action="store_true", help="leave out the pump's carrier runs")
+    parser.add_argument("--from-runs", metavar="COMMIT",
+                        help="write the record from the run folders of COMMIT, running nothing")
     args = parser.parse_args()
     corners = args.corners.split(",")
     jobs = max(1, min(args.jobs, MAX_JOBS))
-
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--untracked-files=no", "--", "ip", "layout", "bench", "signoff", "tools")
-    tree = " with uncommitted changes" if dirty else ""
-    name = commit + ("-dirty" if dirty else "")
-    base = ROOT / f"build/partition/{name}"
-    configs = base / "configs"
-    configs.mkdir(parents=True, exist_ok=True)
     text = (ROOT / CONFIG).read_text()
 
-    every = set(DRAWN.values())
-    variants = [("extracted", CONFIG, BENCH, every, False),
-                ("schematic", CONFIG, BENCH, set(), True)]
-    split_config = configs / "split.toml"
-    split_config.write_text(variant_config(text, benches=split_benches()))
-    for which in ("all", "none"):
-        variants.append((f"split_{which}", str(split_config.relative_to(ROOT)), f"supply_split_{which}", every, False))
-    for block, cell in DRAWN.items():
-        for kind, schematic in (("schematic", [cell]), ("extracted", sorted(every - {cell}))):
-            path = configs / f"{block}_{kind}.toml"
-            path.write_text(variant_config(text, schematic=schematic))
-            variants.append((f"{block}_{kind}", str(path.relative_to(ROOT)), BENCH, every - set(schematic), False))
-    for which in ("pfd", "trim"):
-        variants.append((f"split_{which}", str(split_config.relative_to(ROOT)), f"supply_split_{which}", every, False))
+    if args.from_runs:
+        name = args.from_runs
+        commit, tree = name.removesuffix("-dirty"), " with uncommitted changes" if name.endswith("-dirty") else ""
+    else:
+        commit = git("rev-parse", "--short", "HEAD") or "unknown"
+        dirty = git("status", "--porcelain", "--untracked-files=no", "--", "ip", "layout", "bench", "signoff", "tools")
+        tree = " with uncommitted changes" if dirty else ""
+        name = commit + ("-dirty" if dirty else "")
+    base = ROOT / f"build/partition/{name}"
+    runs = plan(base, corners)
+    source = runs[("extracted", corners[0])].folder / f"netlists/{DRAWN['cp']}.spice"
 
-    runs = {}
     start = time.monotonic()
-    pool = ThreadPoolExecutor(max_workers=jobs)
-    futures = []
-    for variant, config, bench, extracted, schematic in variants:
-        for corner in corners:
-            folder = base / variant / corner
-            folder.mkdir(parents=True, exist_ok=True)
-            run = Run(variant, corner, config, bench, folder, extracted, schematic)
-            runs[(variant, corner)] = run
-            futures.append(pool.submit(run.execute))
-
     carriers = None
-    if not args.no_carriers:
-        first = futures[0].result()  # the extracted run at the first corner
-        source = first.folder / f"netlists/{DRAWN['cp']}.spice"
-        if not source.exists():
-            raise SystemExit(f"no extraction of the pump at {source}")
-        made = carrier_netlists(source, commit + tree)
-        for name_, about, path, count, total, largest in made:
-            config = configs / f"cp_{name_}.toml"
-            config.write_text(variant_config(text, netlist=str(path.relative_to(ROOT)),
-                                             benches=split_benches(("bench",))))
-            cs = len(re.findall(r"(?m)^[cC]\S*\s", subcircuit(path.read_text(), DRAWN["cp"])))
-            for corner in corners:
-                folder = base / f"cp_{name_}" / corner
-                folder.mkdir(parents=True, exist_ok=True)
-                run = Run(f"cp_{name_}", corner, str(config.relative_to(ROOT)), "supply_split_bench", folder,
-                          every, pump_cs=cs)
-                runs[(f"cp_{name_}", corner)] = run
-                futures.append(pool.submit(run.execute))
-        carriers = (made, str(source.relative_to(ROOT)))
-    for future in futures:
-        future.result()
-    pool.shutdown()
-    seconds = time.monotonic() - start
+    if args.from_runs:
+        if not base.is_dir():
+            raise SystemExit(f"no run folders in {base}")
+        for run in runs.values():
+            run.reread()
+        if not args.no_carriers:
+            made, more = carrier_runs(text, base, corners, source, commit + tree, write=False)
+            for run in more.values():
+                run.reread()
+            runs.update(more)
+            carriers = (made, str(source.relative_to(ROOT)))
+        minutes = elapsed(base)
+    else:
+        write_configs(text, base)
+        pool = ThreadPoolExecutor(max_workers=jobs)
+        futures = [pool.submit(run.execute) for run in runs.values()]
+        if not args.no_carriers:
+            futures[0].result()  # the extracted run at the first corner holds the pump's extraction
+            if not source.exists():
+                raise SystemExit(f"no extraction of the pump at {source}")
+            made, more = carrier_runs(text, base, corners, source, commit + tree, write=True)
+            runs.update(more)
+            futures += [pool.submit(run.execute) for run in more.values()]
+            carriers = (made, str(source.relative_to(ROOT)))
+        for future in futures:
+            future.result()
+        pool.shutdown()
+        minutes = (time.monotonic() - start) / 60
+        (base / "elapsed_min").write_text(f"{minutes:.1f}\n")
 
-    # the extraction every variant ran must be the one the carriers were cut from
+    # every corner's run must have simulated the extraction the carriers were cut from
     problems = []
     if carriers:
-        reference = (ROOT / carriers[1]).read_text()
+        reference = source.read_text()
         for corner in corners:
             other = runs[("extracted", corner)].folder / f"netlists/{DRAWN['cp']}.spice"
             if other.exists() and other.read_text() != reference:
                 problems.append(f"the pump's extraction at {corner} differs from the one edited")
 
     checks = []
+    pairs = [("all, ripple", "split_all", RIPPLE, RIPPLE), ("all, quiet", "split_all", QUIET, QUIET),
+             ("none, ripple against quiet", "split_none", RIPPLE, QUIET), ("none, quiet", "split_none", QUIET, QUIET)]
+    if carriers:
+        pairs += [("netlist key, ripple", "cp_copy", RIPPLE, RIPPLE), ("netlist key, quiet", "cp_copy", QUIET, QUIET)]
     for corner in corners:
-        for what, copy, copy_name, bench_name in (
-                ("all, ripple", "split_all", "vtune_ripple_mvpp", "vtune_ripple_mvpp"),
-                ("all, quiet", "split_all", "vtune_quiet_mvpp", "vtune_quiet_mvpp"),
-                ("none, ripple against quiet", "split_none", "vtune_ripple_mvpp", "vtune_quiet_mvpp"),
-                ("none, quiet", "split_none", "vtune_quiet_mvpp", "vtune_quiet_mvpp")):
+        for what, copy, copy_name, bench_name in pairs:
             a = figure(runs, copy, corner, copy_name)
             b = figure(runs, "extracted", corner, bench_name)
             good = a is not None and b is not None and abs(a - b) <= TOLERANCE_MV
             checks.append((corner, what, a, b, "reproduced" if good else "NOT reproduced"))
             if not good:
-                problems.append(f"split copy {what} at {corner}: {mv(a)} against {mv(b)} mV")
-        if carriers:
-            for what, name in (("netlist key, ripple", "vtune_ripple_mvpp"), ("netlist key, quiet", "vtune_quiet_mvpp")):
-                a, b = figure(runs, "cp_copy", corner, name), figure(runs, "extracted", corner, name)
-                good = a is not None and b is not None and abs(a - b) <= TOLERANCE_MV
-                checks.append((corner, what, a, b, "reproduced" if good else "NOT reproduced"))
-                if not good:
-                    problems.append(f"pump copy {what} at {corner}: {mv(a)} against {mv(b)} mV")
+                problems.append(f"{copy} {what} at {corner}: {mv(a)} against {mv(b)} mV")
 
-    write_record(ROOT / args.record if not args.record.is_absolute() else args.record,
-                 runs, corners, commit, tree, checks, carriers, seconds, jobs)
-    failed = [run for run in runs.values() if run.failure]
-    problems += [f"{run.variant} at {run.corner}: {run.failure}" for run in failed]
-    print(f"partition: {len(runs)} runs in {seconds / 60:.1f} min, record written to {args.record}")
+    record = args.record if args.record.is_absolute() else ROOT / args.record
+    write_record(record, runs, corners, commit, tree, checks, carriers, minutes, jobs)
+    problems += [f"{run.variant} at {run.corner}: {run.failure}" for run in runs.values() if run.failure]
+    print(f"partition: {len(runs)} runs, record written to {args.record}")
     for problem in problems:
         print(f"partition: {problem}")
     if problems:
         sys.exit(1)
+
+
+def elapsed(base):
+    found = base / "elapsed_min"
+    return float(found.read_text()) if found.exists() else None
 
 
 if __name__ == "__main__":

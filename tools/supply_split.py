@@ -1,38 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# supply_split.py  the supply bench with the ripple on one block's own supply
+# supply_split.py  supply bench with the ripple on one block's supply
 # ------------------------------------------------------------------------------
-# The supply bench (bench/supply.py) as it is, on a bench copy of the top level
-# in which the PFD and the trim bank each have a supply pin of their own. Only
-# the top-level netlist and the supply wiring change; the trim, the phase
-# preset, the ripple source and the figures are those of bench/supply.py.
-#
-#   python3 tools/supply_split.py bench|all|none|pfd|trim
-#
-# bench the supply bench itself, on ip/guntra.spice, with the netlist inlined
-# all   every block on the rippled supply (the supply bench itself)
-# none  every block on a clean supply beside it; the rippled node drives nothing
-# pfd   the PFD alone on the rippled supply, the rest on the clean one
-# trim  the trim bank alone on the rippled supply, the rest on the clean one
-#
-# Bias, pump and filter stay on one supply, the macro's VDD pin, with the
-# IBIAS source: VBPC is made in the bias and decoupled in the pump
-# (doc/design-review V2), so splitting them measures coupling the product
-# never has. The PFD and the trim bank hand no rail-referenced line to
-# another block.
-#
-# The copy of the top level is generated from ip/guntra.spice into the run's
-# folder (under build/), so it follows the committed top level. The trim
-# readings and the phase preset runs use the copy with every supply pin on the
-# one supply, as the supply bench does; the ripple run alone splits them, each
-# supply through its own 1 Ohm.
-#
-# Every mode first inlines the project files that $SIGNOFF_NETLIST includes.
-# A [[cell]] with a netlist key reaches the bench as an .include line, which
-# rig.cells() does not read: it then adds the block's schematic from ip/ as
-# well (ngspice keeps the first definition and warns), and merge_fingers
-# leaves the included block unmerged. Inlined, the netlist is simulated as an
-# extraction of that block is, merged.
+# Modes: bench, all, none, pfd, trim. Bias, pump and filter share the macro's
+# VDD pin with the IBIAS source, because VBPC is made in the bias and decoupled
+# in the pump. The trim and phase preset runs keep every pin on one supply, as
+# the supply bench does, and only the ripple run splits them.
 
 import os
 import re
@@ -92,9 +65,11 @@ def split_top():
     return "\n".join(lines) + "\n"
 
 
+# A [[cell]] netlist key reaches the bench as an .include line, which
+# rig.cells() does not read, so it adds the schematic from ip/ as well and
+# leaves the included block unmerged. Inlined, the netlist runs as an
+# extraction does.
 def inline_netlist():
-    """$SIGNOFF_NETLIST with its includes of project files written out in place,
-    as SIGNOFF_DIR/cells_inlined.spice, which then becomes $SIGNOFF_NETLIST."""
     env = rig.signoff_env()
     source = Path(env["SIGNOFF_NETLIST"])
     lines, inlined = [], 0
