@@ -10,7 +10,7 @@ LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 PLOTRUN ?= build/signoff/guntra
 PLOTDIR ?= build/plots
 
-.PHONY: setup tables tables-check gds flow lock plots docplots crossings sweep test signoff check clean
+.PHONY: setup tables tables-check gds flow lock plots docplots crossings sweep partition test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -79,6 +79,12 @@ sweep: setup gds
 	    signoff sim $(CONFIG) model --corner $$corner --out build/sweep/$$corner || exit 1; \
 	done
 	$(PYTHON) tools/sweep.py build/sweep doc/model_sweep.csv
+
+#-------------------------------------------------------------------------------
+# Each drawn block's share of the supply figures, outside CI
+#-------------------------------------------------------------------------------
+partition: setup gds
+	$(PYTHON) tools/partition.py doc/supply_partition.rst
 
 #-------------------------------------------------------------------------------
 # Checks
