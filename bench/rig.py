@@ -74,6 +74,12 @@ def cells(merged=False):
     """
     netlist = Path(signoff_env()["SIGNOFF_NETLIST"])
     text = netlist.read_text()
+    # a cell given by its netlist key comes as an .include of that file
+    if re.search(r'(?im)^\.include\s', text):
+        text = re.sub(r'(?im)^\.include\s+"?([^"\n]+?)"?\s*$', lambda found: Path(found.group(1)).read_text(), text)
+        text = re.sub(r"(?m)\s\$.*$", "", text)
+        netlist = Path(signoff_env()["SIGNOFF_DIR"]) / "cells_expanded.spice"
+        netlist.write_text(text)
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
     around = [ROOT / f"ip/{block}.spice" for block in BLOCKS if block not in defined]
     if merged:

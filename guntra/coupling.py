@@ -22,8 +22,12 @@ VDD_SIDE = {"VDD", "VBPC", "ITRIM", "vbpcn", "a", "pr", "pc", "guo", "gud", "gut
 LOGIC    = {"UP", "UPB", "DN", "DNB", "TEST", "testb", "TRIM0", "TRIM1", "TRIM2", "TRIM3"}
 SIGNAL   = {"OUT", "ATR"}
 
-LINES = {"VBN": "VSS", "VBNC": "VSS", "ng": "VSS", "vgh": "VSS",
-         "VBPC": "VDD", "ITRIM": "VDD", "vbpcn": "VDD"}
+# Bias lines, their rail and the nets that make them up. In normal mode the
+# switch xvpn (about 0.2 kOhm) joins VBPC to vbpcn and its 9.8 pF within 2 ns,
+# so the two are one line at the ripple's 50 MHz; vbpcn is also taken alone.
+LINES = {"VBN": ("VSS", ("VBN",)), "VBNC": ("VSS", ("VBNC",)), "ng": ("VSS", ("ng",)),
+         "vgh": ("VSS", ("vgh",)), "VBPC": ("VDD", ("VBPC", "vbpcn")),
+         "ITRIM": ("VDD", ("ITRIM",)), "vbpcn": ("VDD", ("vbpcn",))}
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
@@ -125,16 +129,18 @@ def line_ratios(blocks, lines=LINES):
     """For each bias line, summed over the blocks it runs through: its
     decoupling, its wiring to the other rail and their ratio."""
     table = {}
-    for line, rail in lines.items():
+    for line, (rail, members) in lines.items():
         own, across, seen = 0.0, {}, False
         for wires, devices in blocks:
             nets = {net for pair in wires for net in pair} | {n for d in devices for n in d["nets"]}
-            if line not in nets:
-                continue
-            seen = True
-            own += decoupling(line, rail, devices, wires)
-            for net, value in other_rail(line, rail, wires).items():
-                across[net] = across.get(net, 0.0) + value
+            for member in members:
+                if member not in nets:
+                    continue
+                seen = True
+                own += decoupling(member, rail, devices, wires)
+                for net, value in other_rail(member, rail, wires).items():
+                    if net not in members:
+                        across[net] = across.get(net, 0.0) + value
         if not seen:
             raise CouplingError(f"bias line {line} is in no block")
         if own <= 0:
@@ -160,11 +166,17 @@ def pmos_junction(device, net):
 
 
 def out_to_vdd(wires, devices, net="OUT"):
-    """OUT's capacitance to VDD-referenced nodes: its wiring to them, and the
-    junction to the n-well and gate overlap of every PMOS on OUT."""
+    """OUT's capacitance to VDD-referenced nodes: its wiring to them, every
+    MIM to one, and the junction to the n-well and gate overlap of every PMOS
+    on OUT."""
     parts = {f"wire {n}": v for n, v in other_rail(net, "VSS", wires).items() if side(n) == "VDD"}
     for device in devices:
         nets = device["nets"]
+        if "cap_mim" in device["model"] and net in nets[:2]:
+            (other,) = set(nets[:2]) - {net} or {net}
+            if side(other) == "VDD":
+                w, l = device["w"], device["l"]
+                parts["mims"] = parts.get("mims", 0.0) + MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
         if "pfet" in device["model"] and net in (nets[0], nets[2]):
             parts["junctions"] = parts.get("junctions", 0.0) + pmos_junction(device, net)
             if side(nets[1]) == "VDD":

@@ -34,13 +34,6 @@ xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   a
 xpud     VSS     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 
-* The output cascode's gate overlap takes about 5 fC from OUT as UP turns on
-* and returns it as UP turns off. It is left uncompensated: in lock the DOWN
-* current reaches OUT about 0.3 ns after the UP current at slow_cold, and the
-* kick offsets that lead. A MIM from the DOWN or the UP dump gate to OUT that
-* cancelled the kick left the locked VTUNE ripple larger at slow_cold (2.5 to
-* 3.3 mV against 1.7 mV) for at most 0.4 mV less at tt and fast_hot
-* (doc/failures.rst 1.8).
 
 *------------------------------------------------------------------------------
 * DOWN sink, static cascode and steering switches
@@ -75,33 +68,43 @@ xcgh     vgh     VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30                 
 * UP cascode gate drivers
 *------------------------------------------------------------------------------
 * VBPC lies below the PMOS threshold at every corner, so an NMOS passes it.
-* Each driver is an inverter whose low rail is VBPC. Its pull-down is three
-* times its pull-up, so a cascode turns on before the other turns off and
-* node a never rises at the crossover.
-xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ slow release, make before break
+* Each driver is an inverter whose low rail is VBPC. The output gate's
+* pull-up is half its pull-down, so at UP's fall the dump cascode turns on
+* before the output one turns off and node a never rises. The dump gate's
+* pull-up matches the output gate's pull-down, so that the dump turns off as
+* the output turns on and no charge is held back on node a.
+xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1.5    l=0.15  ad=0.435  as=0.435  pd=3.58    ps=3.58    $ release at half the pull-down
 xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ turns xpuo on in 0.2 ns at slow_cold
-xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xguop
+xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ gud rises with guo's fall
 xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ as xguon
+
+* Kick canceller. The output cascode's gate overlap and its wiring take about
+* 4 fC from OUT as guo falls 1.2 V. gud makes the opposite swing between the
+* same rails at the same moment, so a MIM of about the same capacitance from
+* gud returns the kick whatever the phase of DN. A canceller on a DOWN gate
+* waited for DN, and in lock that left the kick standing for the static
+* phase offset (doc/failures.rst 1.9). OUT is the MIM's top plate, so it
+* gains no wiring below the plate.
+xcnc     OUT     gud     sky130_fd_pr__cap_mim_m3_1   w=1.25 l=1.25                                                     $ 4.1 fF, guo's kick on the extraction
 
 *------------------------------------------------------------------------------
 * DOWN switch drivers
 *------------------------------------------------------------------------------
-* NOR and NAND from vgh. Pull-ups several times the pull-downs are to make
-* the DOWN switches overlap at each crossover, so that k2 stays put; at
-* slow_cold they still leave k2 dipping to 0.21 V (doc/failures.rst 1.8).
-* The pull-ups sit in an n-well of their own tied to vgh: with the well at
-* VDD the body effect left them about 0.17 V of overdrive at slow_cold, the
-* output switch gate rose in 0.8 ns while the dump switch gate fell in
-* 0.2 ns, both switches were off together and k2 dipped 150 mV at every REF
-* edge.
-xgop1    gop     DNB     vgh     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
-xgop2    gdo     TEST    gop     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ NOR, series pair at twice xgdp1
-xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ weak pull-down, make before break
-xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.3   ad=0.1218 as=0.1218 pd=1.42    ps=1.42    $ as xgon1
-xgdp1    gdd     DN      vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ NAND, switch gate to vgh in 0.5 ns at slow_cold
-xgdp2    gdd     testb   vgh     vgh  sky130_fd_pr__pfet_01v8 w=4      l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ as xgdp1
-xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
-xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, series pair at twice xgon1
+* NOR and NAND from vgh. At DN's rise the output switch gate must rise
+* before the dump switch gate falls, or k2 dips and takes its charge back
+* from OUT; at DN's fall the order is free, because the dump restores k2
+* from VDD. So the NOR pulls up hard and down hard, and the NAND pulls down
+* weakly. The pull-ups sit in an n-well of their own tied to vgh: with the
+* well at VDD the body effect left them about 0.17 V of overdrive at
+* slow_cold (doc/failures.rst 1.7).
+xgop1    gop     TEST    vgh     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ static TEST at the rail holds gop at vgh
+xgop2    gdo     DNB     gop     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ DNB at the output, no inner node to charge
+xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ ends DOWN on OUT at once, the dump takes k2 after
+xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xgon1
+xgdp1    gdd     DN      vgh     vgh  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ NAND, dump back on soon after DN falls at slow_cold
+xgdp2    gdd     testb   vgh     vgh  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ as xgdp1
+xgdn1    gdd     DN      gdn     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, weak series pull-down, make before break
+xgdn2    gdn     testb   VSS     VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.3   ad=0.2436 as=0.2436 pd=2.26    ps=2.26    $ NAND, weak series pull-down, make before break
 
 *------------------------------------------------------------------------------
 * Test steering

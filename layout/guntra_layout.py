@@ -762,7 +762,7 @@ def array_buses(cell, straps, row_top, width, buses, spans):
 UP_LOGIC = [
     (0, ["testb", "VSS"], ["xtbn"]), (1, ["testb", "VDD"], ["xtbp"]),
     (0, ["gut", "VBPC"], ["xgtn"]), (0, ["vbpcn", "VBPC"], ["xvpn"]), (1, ["vbpcn", "VDD", "gut"], ["xvpp", "xgtp"]),
-    (0, ["guo", "vbpcn", "gud"], ["xguon", "xgudn"]), (1, ["guo", "VDD", "gud"], ["xguop", "xgudp"]),
+    (0, ["guo", "vbpcn", "gud"], ["xguon", "xgudn"]), (1, ["guo", "VDD"], ["xguop"]), (1, ["VDD", "gud"], ["xgudp"]),
 ]
 DOWN_LOGIC = [
     (0, ["gdd", "vgh", "gdd"], ["xgdp1", "xgdp2"]), (1, ["gdd", None, "VSS"], ["xgdn1", "xgdn2"]),
@@ -1167,6 +1167,19 @@ def guntra_cp():
     for li, net in sw_pads:
         pad_drop(cell, li, down_tracks[net])
         down_reach[net].append(middle(li))
+
+    # Kick canceller right of the ports: its bottom plate takes the gud
+    # track, run on past OUT's column, and its top plate reaches back over
+    # to OUT's column above the UP band.
+    cnc_y = snap(up_tracks["guo"] + 0.95)
+    size = DEVICES["xcnc"]["w"]
+    cnc_bottom, cnc_plate = mim(cell, snap(edge + 1.45), snap(cnc_y - size / 2), size, DEVICES["xcnc"]["l"])
+    gud_x = snap(edge + 0.65)
+    up_reach["gud"].append(gud_x)
+    via(cell, gud_x, up_tracks["gud"], "met2", "met3")
+    rect(cell, "met3", gud_x - 0.3, up_tracks["gud"] - 0.3, cnc_bottom[2], cnc_bottom[1] + 0.6)
+    wire(cell, "met4", [(middle(cnc_plate), level(cnc_plate)), (out_x, level(cnc_plate))], 0.5)
+    via(cell, out_x, level(cnc_plate), "met1", "met4")
 
     # Switch-rail resistor and its replica switch
     length = DEVICES["xghr"]["l"] / RESISTOR_UNITS

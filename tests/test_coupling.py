@@ -33,7 +33,7 @@ def test_decoupling_counts_caps_and_gates(block):
 
 def test_ratio_of_a_line(block):
     wires, devices = block
-    table = coupling.line_ratios([block], {"VBNC": "VSS"})
+    table = coupling.line_ratios([block], {"VBNC": ("VSS", ("VBNC",))})
     row = table["VBNC"]
     assert row["across"] == pytest.approx({"ITRIM": 3.0e-15, "VDD": 0.5e-15})
     assert row["ratio"] == pytest.approx(3.5e-15 / coupling.decoupling("VBNC", "VSS", devices, wires))
@@ -50,6 +50,7 @@ def test_out_to_vdd_parts(block):
                 + junction["gate_edge"][0] * junction["gate_edge"][1] * 10)
     assert parts["junctions"] == pytest.approx(expected)
     assert parts["overlaps"] == pytest.approx(coupling.PMOS_OVERLAP * 10)
+    assert parts["mims"] == pytest.approx(2.0e-15 + 0.19e-15 * 4)
 
 
 def test_unknown_net_refused():
@@ -73,4 +74,4 @@ def test_missing_subcircuit_refused(tmp_path):
 
 def test_line_in_no_block_refused(block):
     with pytest.raises(coupling.CouplingError):
-        coupling.line_ratios([block], {"ng": "VSS"})
+        coupling.line_ratios([block], {"ng": ("VSS", ("ng",))})
