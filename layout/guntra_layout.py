@@ -1168,16 +1168,17 @@ def guntra_cp():
         pad_drop(cell, li, down_tracks[net])
         down_reach[net].append(middle(li))
 
-    # Kick canceller right of the ports: its bottom plate takes the gud
-    # track, run on past OUT's column, and its top plate reaches back over
-    # to OUT's column above the UP band.
+    # Kick canceller right of the ports: its bottom plate reaches back over
+    # OUT's column in met3 to the end of the gud track, and its top plate
+    # reaches back to OUT's column above the UP band.
     cnc_y = snap(up_tracks["guo"] + 0.95)
     size = DEVICES["xcnc"]["w"]
     cnc_bottom, cnc_plate = mim(cell, snap(edge + 1.45), snap(cnc_y - size / 2), size, DEVICES["xcnc"]["l"])
-    gud_x = snap(edge + 0.65)
+    gud_x = snap(max(up_reach["gud"]))
     up_reach["gud"].append(gud_x)
     via(cell, gud_x, up_tracks["gud"], "met2", "met3")
-    rect(cell, "met3", gud_x - 0.3, up_tracks["gud"] - 0.3, cnc_bottom[2], cnc_bottom[1] + 0.6)
+    rect(cell, "met3", gud_x - 0.3, up_tracks["gud"] - 0.15, cnc_bottom[2], up_tracks["gud"] + 0.15)
+    rect(cell, "met3", cnc_bottom[0], up_tracks["gud"] - 0.15, cnc_bottom[2], cnc_bottom[1] + 0.6)
     wire(cell, "met4", [(middle(cnc_plate), level(cnc_plate)), (out_x, level(cnc_plate))], 0.5)
     via(cell, out_x, level(cnc_plate), "met1", "met4")
 
