@@ -56,6 +56,10 @@ def run(bench, corner, schematic, execute=True):
     text = log.read_text(errors="replace")
     figures = {m.group(1): float(m.group(2))
                for m in re.finditer(rf"(?m)^(\w+) = ({NUMBER})\s*$", text)}
+    pairs = [(float(m.group(2)), float(m.group(3))) for m in re.finditer(
+        rf"(?m)^pair (\d+): VBPC before it ({NUMBER}) V, charge ({NUMBER}) fC\s*$", text)]
+    if bench == "test_exit":
+        figures["pairs"] = pairs
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     print(f"settling: {bench} {corner}: {len(figures)} figures, {len(errors)} errors", flush=True)
     return bench, corner, figures, errors
@@ -95,6 +99,22 @@ def exit_table(results):
     return table(["Figure"] + list(CORNERS), rows)
 
 
+def pair_table(results):
+    """VBPC before each pair against its final value, and each pair's charge."""
+    rows = []
+    count = min(len(results[("test_exit", corner)].get("pairs", [])) for corner in CORNERS)
+    if count == 0:
+        raise SystemExit("test_exit: no pair lines in a run log")
+    for n in list(range(min(count, 14))) + [count - 1]:
+        row = [str(n), f"{0.1 + 0.5 * n:.1f}"]
+        for corner in CORNERS:
+            pairs = results[("test_exit", corner)]["pairs"]
+            final = pairs[-1][0]
+            row.append(f"{(pairs[n][0] - final) * 1e3:+.2f} / {pairs[n][1]:+.2f}")
+        rows.append(row)
+    return table(["Pair", "After fall (us)"] + list(CORNERS), rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--skip-exit", action="store_true", help="C/gm runs only")
@@ -123,6 +143,8 @@ def main():
     if not args.skip_exit:
         print()
         print(exit_table(results))
+        print()
+        print(pair_table(results))
     return 1 if failed else 0
 
 
