@@ -74,9 +74,9 @@ xcgh     vgh     VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30                 
 * pull-up matches the output gate's pull-down, so that the dump turns off as
 * the output turns on and no charge is held back on node a.
 xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1.5    l=0.15  ad=0.435  as=0.435  pd=3.58    ps=3.58    $ release at half the pull-down
-xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ turns xpuo on in 0.2 ns at slow_cold
+xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ turns xpuo on in 0.2 ns at slow_cold
 xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ gud rises with guo's fall
-xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ as xguon
+xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ as xguon
 
 * Kick canceller. The output cascode's gate overlap and its wiring take about
 * 4 fC from OUT as guo falls 1.2 V. gud makes the opposite swing between the
@@ -85,7 +85,7 @@ xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  a
 * waited for DN, and in lock that left the kick standing for the static
 * phase offset (doc/failures.rst 1.9). OUT is the MIM's top plate, so it
 * gains no wiring below the plate.
-xcnc     OUT     gud     sky130_fd_pr__cap_mim_m3_1   w=1.25 l=1.25                                                     $ 4.1 fF, guo's kick on the extraction
+xcnc     OUT     gud     sky130_fd_pr__cap_mim_m3_1   w=1    l=1                                                        $ 2.8 fF, set on the extraction at slow_cold
 
 *------------------------------------------------------------------------------
 * DOWN switch drivers
@@ -97,8 +97,8 @@ xcnc     OUT     gud     sky130_fd_pr__cap_mim_m3_1   w=1.25 l=1.25             
 * weakly. The pull-ups sit in an n-well of their own tied to vgh: with the
 * well at VDD the body effect left them about 0.17 V of overdrive at
 * slow_cold (doc/failures.rst 1.7).
-xgop1    gop     TEST    vgh     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ static TEST at the rail holds gop at vgh
-xgop2    gdo     DNB     gop     vgh  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ DNB at the output, no inner node to charge
+xgop1    gop     TEST    vgh     vgh  sky130_fd_pr__pfet_01v8 w=16     l=0.15  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ static TEST at the rail holds gop at vgh
+xgop2    gdo     DNB     gop     vgh  sky130_fd_pr__pfet_01v8 w=16     l=0.15  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ DNB at the output, no inner node to charge
 xgon1    gdo     DNB     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ ends DOWN on OUT at once, the dump takes k2 after
 xgon2    gdo     TEST    VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ as xgon1
 xgdp1    gdd     DN      vgh     vgh  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ NAND, dump back on soon after DN falls at slow_cold

@@ -770,7 +770,7 @@ DOWN_LOGIC = [
 ]
 # tracks top to bottom; the UP band's own nets lie over the n-well
 UP_TRACKS   = ["guo", "gud", "gut", "vbpcn", "VBPC", "UP", "UPB", "TEST", "testb"]
-DOWN_TRACKS = ["TEST", "testb", "DN", "DNB", "gdo", "gdd", "VBNC", "vgh", "VDD"]
+DOWN_TRACKS = ["TEST", "testb", "DN", "DNB", "gdd", "VBNC", "gdo", "vgh", "VDD"]
 TRACK_PITCH = 0.80
 TRACK_W     = 0.30
 PAD_PITCH   = 0.48          # gate pitch that keeps pads on one side apart
