@@ -245,3 +245,107 @@ runs that doc/failures.rst and the README name.
        lock settles in 63.75, 78.25 and 48.75 us at tt, slow_cold and
        fast_hot.
      - ``lock``
+
+3. Review of the drawn core and of the supply repair plan
+=========================================================
+
+The drawn core was reviewed from its extractions and the supply bench's
+waveforms (D1 to D6), and the plan of its repair on paper (V1 to V5). The
+figures are from the runs that doc/failures.rst 1.9, doc/supply_partition.rst,
+doc/bias_settling.rst and the README name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``supply_ripple`` lost in the drawing: 3.84 / 4.03 / 3.84 mV
+       extracted against 1.92 / 1.78 / 2.08 mV on the schematics. VBNC
+       had 38.5 fF of wiring to VDD-side nets against 0.87 pF.
+     - breaks supply_ripple
+     - VBNC runs past a VSS bus with only VSS-side buses beside it and has
+       7.3 pF with a MIM over each row; the VDD-side and logic buses lie
+       above the legs; a VSS riser parts the pump's VSS-side risers from
+       the VDD-side ones. ``supply_ripple``
+       is met on the extraction at every corner; the 2 mV aimed is not, at
+       slow_cold and fast_hot.
+     - ``supply_ripple``; ``make partition``; ``tests/test_layout_supply.py``;
+       ``cp_supply_step``
+   * - D2
+     - The quiet dipole: VTUNE about 1.35 mV low for the reset pulse at
+       fast_hot (the UP gate kick), DOWN about 0.3 ns late at slow_cold.
+     - breaks supply_quiet; spur
+     - A canceller from the UP dump gate, which swings against guo between
+       the same rails; the NOR's static device at the rail and wider
+       pull-ups; the NOR's pull-downs strong, because at DN's fall the dump
+       restores k2 from VDD. Quiet is met at tt and fast_hot and misses at
+       slow_cold, where DOWN still arrives late; the excursion budget
+       (2.5 fC) is not met. Open, in ``signoff/pending``.
+     - ``supply_quiet``; ``cp_charge``; ``cp_excursion``; ``supply_spur``
+   * - D3
+     - ``make lock`` failed on a fresh clone: no GDS.
+     - the main job does not run
+     - ``lock`` depends on ``gds`` and says what it runs; ``.ci/run`` runs
+       ``make lock`` then ``make check``.
+     - ``.ci/run``
+   * - D4
+     - CI rewrote four committed plots.
+     - CI changes what it checks
+     - ``make lock`` and ``make check`` draw under ``build/plots``;
+       ``make docplots`` writes ``doc/plots``.
+     - ``git status --porcelain`` empty at the end of ``.ci/run``
+   * - D5
+     - The model's agreement was given as 0.0002 %, beyond the 0.5 us
+       window grid of both figures.
+     - a figure beyond its resolution
+     - Both benches print the interpolated crossing (``settle_interp_us``,
+       ``lock_interp_us``); ``tools/agreement.py`` gives the largest
+       difference of the ten-cycle frequency.
+     - ``lock``; ``model``
+   * - D6
+     - Rows with the PFD or the filter in them are judged on their
+       schematics.
+     - extracted rows not wholly extracted
+     - Not fixed: the PFD and the filter are drawn next. Open.
+     - signoff's "on the schematic" notes
+   * - V1
+     - The supply budgets added to the limit, not to the 2 mV aimed; OUT's
+       25 fF to VDD alone was 0.82 mV.
+     - no margin on supply_ripple
+     - OUT's capacitance to VDD-referenced nodes budgeted at 12 fF in all;
+       it is 12.5 fF with the canceller, a listed miss of the layout test.
+     - ``tests/test_layout_supply.py``; ``supply_quiet``
+   * - V2
+     - A split of the supply pins per block measures coupling the product
+       never has (VBPC made in the bias, decoupled in the pump).
+     - misleads the repair
+     - Shares from exchange runs on one supply; only the PFD and the trim
+       bank get a supply of their own; the split copy reproduces the bench
+       within 0.05 mV.
+     - ``make partition`` (doc/supply_partition.rst)
+   * - V3
+     - ``cp_charge`` ran at code 7 only, though the product runs at its
+       trimmed code.
+     - pulse charge judged off the product's state
+     - ``cp_charge`` and ``cp_excursion`` at codes 0, 7 and 15; the DOWN
+       stack's headroom at OUT 0.4 V printed.
+     - ``cp_charge``; ``cp_excursion``
+   * - V4
+     - More decoupling slows the bias lines; six warm cycles and an
+       unchecked supply start; the exit from TEST.
+     - bench faults; TEST exit
+     - Warm-up until the charge per cycle changes by under 0.005 fC; the
+       supply bench checks its start; IBIAS carries 20 fF to VDD. C/gm is
+       within 0.5 us on every line but VBPC and vbpcn (0.59 to 0.63 us);
+       VBPC takes about 6 us to settle after TEST falls. Both open.
+     - ``lock``; ``supply``; doc/bias_settling.rst
+   * - V5
+     - C2 as the ripple lever costs phase margin.
+     - pm; the main figure
+     - C2 unchanged at 2.5 pF plus the VCO port's 0.5 pF.
+     - ``pm``

@@ -241,6 +241,76 @@ phase slides over the pulse, so the pump's net charge per pulse follows the
 supply level at the edge, by up to about 2 fC either way over the 100 mV
 peak-to-peak ripple. Which node carries that is not yet found.
 
+1.9 Supply rejection lost in the drawing
+----------------------------------------
+
+With the pump, trim bank and bias drawn, ``supply_ripple`` read 3.84, 4.03
+and 3.84 mV at tt, slow_cold and fast_hot, against 1.92, 1.78 and 2.08 mV
+with every block a schematic. ``make partition`` (doc/supply_partition.rst,
+blocks of commit 33fdb24) exchanged each drawn block between extraction and
+schematic: the trim bank carried about 1.0 mV of the excess, the pump 0.7 to
+0.8 mV and the bias 0.15 to 0.2 mV, and ripple on the PFD's or the trim
+bank's own supply added at most 0.22 mV. The carrier was VBNC, the cascode
+gate line of the bias, the trim bank and the pump, with 0.87 pF to VSS and
+38.5 fF of wiring to nets that follow VDD: 21 fF to ITRIM and 5.2 fF to VDD
+in the trim bank, where the VBNC bus ran between the ITRIM bus and the
+legs, and 7.7 fF to VDD and 3.5 fF to VBPC in the bias (``guntra.coupling``
+on the extractions). Each 100 mV supply step moved it by about 4 mV.
+
+Attempt 1, the drawing. VBNC now runs over the units past a VSS bus, with
+only VSS-side buses beside it, and every VDD-side and logic bus lies above
+the legs, in both rows. A MIM over each row (3.2 pF in the trim bank,
+3.0 pF in the bias) brings VBNC's decoupling to 7.3 pF, and its wiring to
+the other rail is 14.1 fF, 0.19 %. In the pump a VSS riser now keeps the
+vgh and ng risers off the VDD-side ones. With the pump of commit 33fdb24
+(commit 2cae6bf; ``signoff sim signoff/guntra.toml supply`` at each corner,
+six warm cycles) ripple fell to 2.60, 2.40 and 2.85 mV and quiet stayed at
+1.83, 1.66 and 2.07 mV, the pump's dipole of section 1.8.
+
+Attempt 2, a kick canceller on the DOWN output gate. A 4.1 fF MIM from gdo
+to OUT, with the NOR's static TEST device moved to the rail so that gdo
+rises without charging an inner node first, the dump gate's pull-up at
+3 um and the NAND's pull-ups at 12 um. On the extracted pump (not
+committed) quiet read 3.12, 3.50 and 2.56 mV and ripple 3.81, 4.24 and
+3.38 mV. In lock DN starts after UP by the static phase offset, so the kick
+stood uncancelled for that time at every REF edge and again at the pulse's
+end: VTUNE showed a 1.4 mV spike on each edge of the pulse.
+
+Attempt 3, the canceller on the UP dump gate gud, which swings opposite to
+guo between the same rails and at the same moment, 4.1 fF (commit 861987e).
+Quiet 1.00, 2.25 and 0.93 mV, ripple 1.93, 3.13 and 1.87 mV. tt and
+fast_hot improved by half, slow_cold got worse: there the extracted DOWN
+output gate rose to its threshold about 0.15 ns later than the schematic's
+(block run of the pulse pair at slow_cold, gdo through 1.0 V at 0.39 ns
+against 0.24 ns), and UP charged OUT alone while the canceller had already
+returned the kick. The gate's wiring is only 7 fF, but 1.7 fF of it was to
+gdd and 1.1 fF to DNB, which swing the other way; the DOWN band's tracks
+now put gdo between VBNC and vgh. With that, 16 um NOR pull-ups and the
+4.1 fF canceller, quiet read 1.19, 2.33 and 1.40 mV on the extraction; a
+faster guo release (pull-up at 3 um) then turned the pulse's end into a
+spike at tt and fast_hot (quiet 1.64, 2.05 and 1.89 mV).
+
+Attempt 4, the committed pump (commit 19c6622). The NOR's pull-ups are
+16 um, the UP gate pull-downs 2 um, the NOR's pull-downs 1 um at minimum
+length, because at DN's fall the dump restores k2 from VDD and the order of
+the two gates does not matter, and the canceller is 2.8 fF. On edited
+copies of the extraction (``netlist`` key, the same bench) the canceller at
+4.1, 3.3 and 2.8 fF gave slow_cold quiet 2.15, 1.67 and 1.57 mV, and the
+2.8 fF copy read quiet 1.28, 1.57 and 1.33 mV and ripple 2.08, 2.54 and
+2.23 mV at tt, slow_cold and fast_hot. The figures of the committed drawing
+are in the README's results. ``supply_ripple`` is met at every corner on the
+extraction. ``supply_quiet`` misses at slow_cold by
+0.07 mV, and ripple is over the 2 mV aimed at slow_cold and fast_hot.
+
+What is left at slow_cold: the DOWN current still reaches OUT later than
+the UP current, by about 0.1 ns on the extraction, because the switch gate
+rises to vgh through PMOS pull-ups with about 0.35 V of overdrive, and the
+pump's charge drifts during the 4 ns reset pulse as node a and k2 settle
+after the steering (about 0.3 uA over the pulse). The excursion of the
+charge during a pulse pair (row ``cp_excursion``, 2.5 fC) is 3 to 6 fC on
+the block bench, which drives UP and DOWN at the same instant, and is not
+met.
+
 2. Bias
 =======
 

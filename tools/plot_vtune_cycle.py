@@ -25,7 +25,13 @@ CYCLE_START = QUIET_START + (QUIET_CYCLES - 1) * PERIOD
 
 
 def cycle(folder):
-    data = measure.read_wrdata(Path(folder) / "loop.txt", 4)
+    # runs before the locked-start check saved VTUNE and VDD, later ones FB too
+    path = Path(folder) / "loop.txt"
+    with open(path, encoding="ascii", errors="replace") as handle:
+        columns = len(handle.readline().split())
+    if columns not in (4, 6):
+        raise SystemExit(f"{path}: {columns} columns, a supply run has 4 or 6")
+    data = measure.read_wrdata(path, columns)
     time, tune = data[:, 0], data[:, 1]
     inside = (time >= CYCLE_START) & (time <= CYCLE_START + PERIOD)
     if inside.sum() < 50:
