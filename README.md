@@ -24,7 +24,12 @@ them. The pump keeps its mirror devices conducting all the time and steers their
 between output and dump paths, so no current-source node floats or swings when a pulse
 starts or ends. The UP current is steered by the gates of its output and dump cascodes,
 and the DOWN current passes a static cascode and is steered by two switches above it, whose
-gates rise only to a rail that keeps them in saturation.
+gates rise only to a rail that keeps them in saturation. The UP output cascode's gate kick
+is returned by a 2.8 fF MIM from the dump cascode's gate, which swings the other way
+between the same rails at the same moment. The bias lines are held to their own rails in
+the drawing: each has its wiring to nets of the other rail within a small fraction of its
+decoupling, and VBNC, the cascode gate line of all three drawn blocks, has 7.3 pF of MIM
+under its buses.
 
 ## 1. Results
 
@@ -156,8 +161,12 @@ tables under `sizing/`, made by `guntra/tables.py`), `make test` (pytest alone),
 (the loop model over N from 714 to 858 at the three corners, outside CI, into
 `doc/model_sweep.csv`), `make flow` (the control register through the OpenROAD flow into
 `build/flow`), `make plots` (the datasheet curves under `build/plots/`, drawn from the run
-folders that `make signoff` leaves in `build/signoff/guntra/`) and `make docplots` (the same
-curves from the same folders into `doc/plots/`, to be committed).
+folders that `make signoff` leaves in `build/signoff/guntra/`), `make docplots` (the same
+curves from the same folders into `doc/plots/`, to be committed), and three records made
+outside CI: `make partition` (each drawn block's share of the supply ripple, into
+`doc/supply_partition.rst`), `make settling` (the bias lines' C/gm and the exit from TEST,
+into `doc/bias_settling.rst`) and `make supply-checks` (the supply bench at reltol 1e-5 and
+with its ripple shifted by 0.5 ns, into `doc/supply_checks.rst`).
 
 ## 4. Contents
 
@@ -170,13 +179,13 @@ The repository is laid out as follows.
 | `model/` | `guntra_loop.sv`, the real-number loop model |
 | `flow/` | `run.sh` and the configuration, constraints and timer settings of the OpenROAD flow |
 | `bench/` | testbench decks and the command benches (`lock.py`, `supply.py`, `power.py`, `trimming.py`, `model.py`, `ctrl.py`, `flow.py`, shared `rig.py`), their SystemVerilog testbenches, the phase-domain VCO and divider `vcodiv.spice` |
-| `guntra/` | product code: trim procedure, settling and phase extractors, linear loop and filter fit, sizing tables |
+| `guntra/` | product code: trim procedure, settling and phase extractors, linear loop and filter fit, reference spur, rail coupling of an extraction (`coupling.py`), sizing tables |
 | `sizing/` | generated gm/ID and gate-delay tables |
 | `layout/` | `guntra_layout.py`, the gdstk script that draws the pump, trim bank and bias |
-| `tools/` | plots, the model sweep, the model's lock step against the transistors' (`agreement.py`), and the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`) |
+| `tools/` | plots, the model sweep, the model's lock step against the transistors' (`agreement.py`), the crossing-corner runner with its corners (`crossings.py`, `crossings.toml`), and the runners of the supply partition, the bias settling and the supply bench checks |
 | `signoff/` | sign-off configurations (the macro and each drawn block), the locked limits, the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, crossing record, model sweep, plots |
+| `doc/` | datasheet, design review, design failures, crossing record, supply partition, bias settling, supply checks, model sweep, plots |
 
 ## 5. Benches
 
@@ -187,14 +196,23 @@ that code. REF and FB reach the macro through `sky130_fd_sc_hd__buf_2` from sour
 start locked, from a warm state: a six-cycle run from the idle PFD gives every node of the
 macro, its bias lines among them, the state it has after a few microseconds of pulses; the
 VCO phase is then preset to the loop's static offset from two short runs from that state,
-and a second warm run at that preset settles the filter's ripple and refines the preset
-(doc/failures.rst 4.7). They simulate the extraction with its parallel fingers and its
+and warm runs at that preset go on in three-cycle pieces until the net charge per cycle
+changes by less than 0.005 fC, which settles the filter's ripple and refines the preset
+(doc/failures.rst 4.7). The lock and supply benches fail unless the ten-cycle FB frequency
+before the step or the ripple is within 1 ppm. The benches' IBIAS source carries the 20 fF
+to VDD of a real current source's drain. They simulate the extraction with its parallel fingers and its
 identical trim legs merged into instances with m (4.6, 4.8). The trim bench
 reads ATEST at every code in TEST mode, picks the code with `guntra/trim.py`, then measures
 static UP and DOWN through the PFD and R at 1 MHz. Its runs share one netlist, so a
 mismatch sample draws the same devices in each. The supply
 ripple runs at 20.04 ns, so its edges slide 1 ns later each reference cycle and cross the
-whole pump pulse within 20 cycles.
+whole pump pulse within 20 cycles. The supply bench also prints `spur_dbc`, the 2 MHz
+component of its quiet locked VTUNE over the ten quiet cycles, detrended, as a reference
+spur on the transistors. The pump's block decks run `cp_charge` at codes 0, 7 and 15 with
+OUT at 0.4, 0.8 and 1.2 V, printing the charge's largest excursion during the pulse pair and
+the DOWN stack's headroom at 0.4 V, and `cp_supply_step` puts a 100 mV supply step before,
+inside and after a pulse pair, with the bias, trim bank and pump on the stepped supply, and
+prints the change in the pair's charge with the step's own coupling into OUT taken out.
 
 The model bench trims as production does, then runs the blocks at the corner: static UP
 and DOWN current at every code, the UP minus DOWN charge and width of the reset pulse with
