@@ -10,7 +10,7 @@ LOCKRUN := build/signoff/guntra.sim.lock/spec/lock/tt
 PLOTRUN ?= build/signoff/guntra
 PLOTDIR ?= build/plots
 
-.PHONY: setup tables tables-check gds flow lock plots docplots crossings sweep partition settling test signoff check clean
+.PHONY: setup tables tables-check gds flow lock plots docplots crossings sweep partition settling supply-checks test signoff check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -85,6 +85,12 @@ sweep: setup gds
 #-------------------------------------------------------------------------------
 partition: setup gds
 	$(PYTHON) tools/partition.py doc/supply_partition.rst
+
+#-------------------------------------------------------------------------------
+# Supply bench at reltol 1e-5 and with the ripple 0.5 ns later, outside CI
+#-------------------------------------------------------------------------------
+supply-checks: setup gds
+	$(PYTHON) tools/supply_checks.py doc/supply_checks.rst
 
 #-------------------------------------------------------------------------------
 # TEST exit and the bias lines' C/gm, outside CI
