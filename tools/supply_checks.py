@@ -202,6 +202,12 @@ def value(run, name, form):
     return "-" if found is None or not math.isfinite(found) else form.format(found)
 
 
+def difference(run, plain, name):
+    if run.failure or plain.failure or name not in run.figures or name not in plain.figures:
+        return None
+    return run.figures[name] - plain.figures[name]
+
+
 def write_record(path, runs, commit, tree):
     base = runs["plain"].folder.parent.relative_to(ROOT)
     rows = []
@@ -229,10 +235,12 @@ def write_record(path, runs, commit, tree):
         "1. Variants",
         "===========",
         "",
-        "The closed-loop decks (the phase presets and the supply run) use reltol = 1e-4. At that",
-        "tolerance a time step can carry about 0.26 fC of error on C2, which is of the order of the",
-        "quiet figure's charge. The ``reltol`` variant runs the same decks at reltol = 1e-5 and",
-        "leaves the other options as they are.",
+        "The closed-loop decks (the phase presets, the warm-up and the supply run) use",
+        "reltol = 1e-4, which allows about 0.26 fC of error a time step on C2 (0.09 mV at 3 pF).",
+        "The ``reltol`` variant runs the same decks at reltol = 1e-5 and leaves their other options",
+        "as they are. The corner's header keeps its own reltol = 1e-4 line, and the decks' line",
+        "after it sets the value that ngspice uses. The trim readings are not closed-loop decks",
+        "and stay at reltol = 1e-4.",
         "",
         "The ripple period is 20.04 ns, so the ripple's edges step 1 ns later in every reference",
         "cycle and return to the same place after 20 cycles. A figure that depends on where the",
@@ -244,12 +252,13 @@ def write_record(path, runs, commit, tree):
         "2. Runs",
         "=======",
         "",
-        f"Every run was made by ``make supply-checks`` on commit {commit}{tree}, at {CORNER}, with",
-        "the pump, the bias and the trim bank extracted and the PFD, the filter and the kit buffers",
-        "as schematics. Each run is ``signoff sim`` of the supply bench on a copy of",
-        f"``{CONFIG}`` whose supply bench command runs the variant, with one ngspice thread. The",
-        f"copies are in ``{base}/configs/`` and each run's decks and logs in ``{base}/VARIANT/``.",
-        "The reltol run's copy allows the bench 30 minutes.",
+        f"Every run was made by ``make supply-checks`` on commit {commit}{tree}, at {CORNER},",
+        "with the pump, the bias and the trim bank extracted and the PFD, the filter and the kit",
+        "buffers as schematics. Each run is ``signoff sim`` of the supply bench on a copy of",
+        f"``{CONFIG}`` whose supply bench command runs the variant, with one ngspice",
+        "thread, and the three runs were made side by side. The reltol run's copy allows the",
+        f"bench 30 minutes. The copies are in ``{base}/configs/``, and each run's decks",
+        f"and logs are in ``{base}/VARIANT/``.",
         "",
         "3. Figures",
         "==========",
@@ -258,6 +267,14 @@ def write_record(path, runs, commit, tree):
         "",
         table,
     ]
+    changes = []
+    for variant in ("reltol", "shift"):
+        moved = [difference(runs[variant], runs["plain"], name) for name in FIGURES]
+        if None not in moved:
+            changes.append(f"``{variant}`` moves the quiet figure by {moved[0]:+.4f} mV, the ripple figure by "
+                           f"{moved[1]:+.4f} mV and the spur by {moved[2]:+.3f} dB")
+    if changes:
+        parts += ["", "Against the plain run, " + ". Against it, ".join(changes) + "."]
     failed = [run for run in runs.values() if run.failure]
     if failed:
         parts += ["", "These runs failed, and their figures stand as a dash above.", ""]
