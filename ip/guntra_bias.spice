@@ -79,7 +79,7 @@ xdvbn    VSS     VBN     VSS     VSS  sky130_fd_pr__nfet_01v8 w=10     l=10    a
 * VBNC leaves the bias beside VDD-side nets, so its decoupling is a MIM over
 * the reference row as large as the row allows: a supply step moves VBNC by
 * its wiring to those nets over this, and the diode takes C/gm of about
-* 0.3 us to recover.
+* 0.4 us to recover.
 xdvbncm  VBNC    VSS     sky130_fd_pr__cap_mim_m3_1   w=112.9 l=12.92                                                  $ 3.0 pF over the row
 
 .ends guntra_bias

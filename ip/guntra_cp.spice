@@ -34,7 +34,6 @@ xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   a
 xpud     VSS     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 
-
 *------------------------------------------------------------------------------
 * DOWN sink, static cascode and steering switches
 *------------------------------------------------------------------------------
@@ -69,11 +68,12 @@ xcgh     vgh     VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30                 
 *------------------------------------------------------------------------------
 * VBPC lies below the PMOS threshold at every corner, so an NMOS passes it.
 * Each driver is an inverter whose low rail is VBPC. The output gate's
-* pull-up is half its pull-down, so at UP's fall the dump cascode turns on
-* before the output one turns off and node a never rises. The dump gate's
-* pull-up matches the output gate's pull-down, so that the dump turns off as
-* the output turns on and no charge is held back on node a.
-xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1.5    l=0.15  ad=0.435  as=0.435  pd=3.58    ps=3.58    $ release at half the pull-down
+* pull-up is weaker than its pull-down, so at UP's fall the dump cascode
+* turns on before the output one turns off and node a never rises. The dump
+* gate's pull-up is stronger than the output gate's pull-down, so that gud
+* rises as fast as guo falls and the canceller below keeps step with the
+* kick.
+xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1.5    l=0.15  ad=0.435  as=0.435  pd=3.58    ps=3.58    $ slow release, make before break
 xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ turns xpuo on in 0.2 ns at slow_cold
 xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ gud rises with guo's fall
 xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ as xguon

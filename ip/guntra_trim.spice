@@ -151,7 +151,7 @@ xc40     ITRIM   VBNC    c40     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.5   a
 *------------------------------------------------------------------------------
 * VBNC decoupling over the legs
 *------------------------------------------------------------------------------
-* The cascode gates' line runs the length of the row under the ITRIM stubs.
+* The cascode gates' line runs the length of the row beside the legs.
 * 3.2 pF here keeps its wiring to VDD-side nets a small fraction of its
 * decoupling, so a supply step leaves VBNC where it was.
 xdvbnc   VBNC    VSS     sky130_fd_pr__cap_mim_m3_1   w=121.3 l=12.92                                                  $ 3.2 pF over the row
