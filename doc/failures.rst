@@ -311,6 +311,13 @@ charge during a pulse pair (row ``cp_excursion``, 2.5 fC) is 3 to 6 fC on
 the block bench, which drives UP and DOWN at the same instant, and is not
 met.
 
+``make crossings`` ran again on these blocks (doc/crossings.rst, commit
+988a802): 91 of its 92 figures are met. ``cp_charge`` reads 4.20 fC at the
+slow transistors with low R and C, -40 C and 1.62 V, at code 15 and OUT
+1.2 V, against 4 fC. Trim picks code 3 or 4 at the slow corners, so the
+product does not run there at code 15; the case is listed in
+``signoff/pending``.
+
 2. Bias
 =======
 
