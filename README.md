@@ -72,36 +72,42 @@ corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions 
 | flow_violations | routing, DRC and antenna | 0 | one run | 0 | routed | met |
 
 The model agrees with the transistors on the main figure, so the agreement goal (within
-15 %) is met. For the step of the lock row,
-`signoff sim signoff/guntra.toml lock model --corner tt` of commit 327bbde gives the
-ten-cycle FB frequency of the lock bench on the transistors (the pump, trim bank and bias
-extracted) and of the model within 3.2 ppm of each other over the 100 us after the step, on
-an excursion of 4,850 ppm. Their 10 ppm crossings,
-interpolated between windows, are 64.053 us on the transistors and 64.044 us on the model,
-0.01 us apart (`tools/agreement.py`). The settling rows read both at the extractor's 0.5 us
-window grid: 63.75, 78.25 and 48.75 us at tt, slow_cold and fast_hot, on the model as on
-the transistors. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
+15 %) is met. For the step of the lock row, in the run above, the ten-cycle FB frequency of
+the lock bench on the transistors (the pump, trim bank and bias extracted) and of the model
+stay within 2.7 ppm of each other over the 100 us after the step, on an excursion of
+4,855 ppm. Their 10 ppm crossings, interpolated between windows, are 63.96 us on the
+transistors and 64.04 us on the model at tt, 0.08 us apart, and 0.07 and 0.03 us apart at
+slow_cold and fast_hot (`tools/agreement.py`). The settling rows read both at the
+extractor's 0.5 us window grid: 63.75, 78.25 and 48.75 us at tt, slow_cold and fast_hot, on
+the model as on the transistors. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
 (commit a6a8229): a step of eight settles in 63.75 to 80.25 us over the corners, and the
 phase margin stays between 56.2 and 57.9 deg.
 
-The two supply rows are missed. In lock the DOWN current reaches OUT about 0.3 ns after
-the UP current at each REF edge, and the UP output cascode's gate kick is left
-uncompensated, because cancelling it made slow_cold worse; under ripple the pump's net
-charge per pulse also follows the supply level at the edge (doc/failures.rst 1.6 to 1.8,
-with the attempts made). They stay in `signoff/pending` with their figures. The plot below
-is the locked VTUNE over one reference cycle at fast_hot: the first cut, the first drawn
-pump, and this pump, each trace naming its run.
+The supply rows were lost in the drawing: VBNC, the cascode gate line of all three drawn
+blocks, had 38.5 fF of wiring to nets that follow VDD against 0.87 pF of decoupling, and
+the trim bank carried about 1 mV of the 2 mV excess (doc/supply_partition.rst, the blocks of
+commit 33fdb24). VBNC now runs past a VSS bus with only VSS-side buses beside it and has
+7.3 pF of MIM under its buses, and the pump's UP gate kick is returned by a MIM from the dump
+gate. On the extraction `supply_ripple` is met at every corner: 2.08, 2.53 and 2.24 mV at
+tt, slow_cold and fast_hot, from 3.84, 4.03 and 3.84 mV. `supply_quiet` reads 1.28, 1.56
+and 1.34 mV and misses at slow_cold, where the DOWN current still reaches OUT about 0.1 ns
+after the UP current (doc/failures.rst 1.9, with the attempts made). It stays in
+`signoff/pending` with its figure, as do the 2 mV aimed for the ripple at slow_cold and
+fast_hot and the block rows `cp_excursion` and `cp_supply_step`. Run once outside CI at
+slow_cold, the supply bench moves by at most 0.023 mV at reltol 1e-5 or with its ripple
+shifted by 0.5 ns (doc/supply_checks.rst). The plot below is the locked VTUNE over one
+reference cycle at fast_hot, before and after the repair, each trace naming its run.
 
 ![locked VTUNE over one reference cycle](doc/plots/vtune_cycle.png)
 
-The stretch row ref_spur misses its limit by 0.5 dB at slow_cold, for the reason of the
-supply rows: the static phase offset's UP pulse and the charge at the end of the reset
-pulse form a dipole of about 3 ns each cycle. The model takes each pulse's charge at its end and
-reads low: the quiet locked VTUNE of the supply bench on the transistors gives -69.3, -67.9
-and -69.8 dBc at tt, slow_cold and fast_hot (`tools/transistor_spur.py` on the same run). Everything not met is listed with its reason
-in `signoff/pending`, which CI prints. The crossing corners of the specification's ranges were run by
-`make crossings`, outside CI, with the three drawn blocks extracted, on commit b15961e
-(doc/crossings.rst): all 44 figures met their rows.
+The supply bench now prints the reference spur on the transistors, from its quiet locked
+VTUNE: -78.7, -69.4 and -79.4 dBc at tt, slow_cold and fast_hot, against a stretch limit of
+-70 dBc that slow_cold misses for the reason of `supply_quiet`. REFSPURNOTE Everything not met
+is listed with its reason in `signoff/pending`, which CI prints. The crossing corners of the
+specification's ranges were run again by `make crossings`, outside CI, with the repaired
+blocks extracted (doc/crossings.rst, commit 988a802): 91 of 92 figures met their rows, and
+`cp_charge` at code 15, OUT 1.2 V, slow transistors with low R and C read 4.20 fC against
+4 fC, a code that trim does not pick there. It is listed.
 
 The lock plot below is from the lock bench at tt of the same run, drawn by `make docplots`
 (the pump, trim bank and bias extracted). VTUNE moves from 0.72 V to
