@@ -102,7 +102,9 @@ reference cycle at fast_hot, before and after the repair, each trace naming its 
 
 The supply bench now prints the reference spur on the transistors, from its quiet locked
 VTUNE: -78.7, -69.4 and -79.4 dBc at tt, slow_cold and fast_hot, against a stretch limit of
--70 dBc that slow_cold misses for the reason of `supply_quiet`. REFSPURNOTE Everything not met
+-70 dBc that slow_cold misses for the reason of `supply_quiet`. The model's spur row, taken from each pulse's charge at its end, reads -73.0, -68.3 and
+-77.5 dBc and misses its stretch limit at slow_cold, where the in-phase pulse charge is
+-2.5 fC. Everything not met
 is listed with its reason in `signoff/pending`, which CI prints. The crossing corners of the
 specification's ranges were run again by `make crossings`, outside CI, with the repaired
 blocks extracted (doc/crossings.rst, commit 988a802): 91 of 92 figures met their rows, and
