@@ -93,8 +93,8 @@ fast_hot    ff           1.98     85        low
 
 The table below gives every row of the specification and the plan's block
 budgets, with the worst figure over the corners that the row covers. The
-figures are from ``signoff run signoff/guntra.toml -j 8`` of commit
-749dfb7. "Extracted" means that the pump, the trim bank and the bias are
+figures are from the spec stage of ``signoff run signoff/guntra.toml -j 8``
+in ``.ci/run`` on a clean clone of commit 5757179. "Extracted" means that the pump, the trim bank and the bias are
 their Magic extractions and the PFD, the filter and the kit buffers on REF
 and FB are schematics. "Model" means the loop model of the model bench,
 whose parameters come from block runs on those same netlists at the same
@@ -104,25 +104,28 @@ routed netlist.
 =================  ====================================================  ============  ===================  ==================  ==========  ======
 Row                Parameter                                             Limit         Worst figure         Corner              Source      Status
 =================  ====================================================  ============  ===================  ==================  ==========  ======
-updn_mismatch      UP/DOWN mismatch, VTUNE 0.4 to 1.2 V, codes 0, 8, 15  2 % max       0.42 %               fast_hot            extracted   met
-updn_mismatch_mc   same, 10 fixed mismatch seeds                         2 % max       0.81 %               tt, seed 4          extracted   met
-cp_gain            pump slope against Icp/2pi, errors 2 to 200 ns        10 % max      3.12 %               fast_hot            extracted   met
-trim_process       Icp times R after trim at 27 C and 1.8 V              5 % max       1.79 %               slow_cold           extracted   met
-trim_mismatch      same, 10 fixed mismatch seeds                         5 % max       0.98 %               tt, seed 1          extracted   met
-trim_drift         trimmed code over -40 to 85 C and 1.62 to 1.98 V      15 % max      4.71 %               slow_cold, -40 C    extracted   met
-pretrim_spread     Icp times R at code 7, untrimmed                      printed       -10.2 to +8.9 %      all three           extracted   stretch
+updn_mismatch      UP/DOWN mismatch, VTUNE 0.4 to 1.2 V, codes 0, 8, 15  2 % max       0.41 %               fast_hot            extracted   met
+updn_mismatch_mc   same, 10 fixed mismatch seeds                         2 % max       1.15 %               tt, seed 8          extracted   met
+cp_gain            pump slope against Icp/2pi, errors 2 to 200 ns        10 % max      3.56 %               fast_hot            extracted   met
+trim_process       Icp times R after trim at 27 C and 1.8 V              5 % max       1.83 %               slow_cold           extracted   met
+trim_mismatch      same, 10 fixed mismatch seeds                         5 % max       0.89 %               tt, seed 6          extracted   met
+trim_drift         trimmed code over -40 to 85 C and 1.62 to 1.98 V      15 % max      4.77 %               slow_cold, -40 C    extracted   met
+pretrim_spread     Icp times R at code 7, untrimmed                      printed       -10.3 to +8.8 %      all three           extracted   stretch
 lock_tt            settling after N 850 to 858, 10 ppm                   100 us max    63.75 us             tt                  extracted   met
 lock               same, every corner                                    100 us max    78.25 us             slow_cold           extracted   met
-supply_ripple      locked VTUNE, 100 mV ripple at 50 MHz on VDD          3 mV max      4.03 mV              slow_cold           extracted   missed
-supply_quiet       locked VTUNE without ripple (plan budget)             1.5 mV max    2.06 mV              fast_hot            extracted   missed
-power              locked, VDD and IBIAS                                 220 uW max    105.2 uW             tt                  extracted   met
+supply_ripple      locked VTUNE, 100 mV ripple at 50 MHz on VDD          3 mV max      2.53 mV              slow_cold           extracted   met
+supply_quiet       locked VTUNE without ripple (plan budget)             1.5 mV max    1.56 mV              slow_cold           extracted   missed
+power              locked, VDD and IBIAS                                 220 uW max    105.3 uW             tt                  extracted   met
 pm                 phase margin after trim, N 714 to 858                 40 deg min    56.15 deg            slow_cold, N 714    model       met
 model_lock_tt      model's settling for the step of lock                 printed       63.75 us             tt                  model       stretch
-phase_noise        filter and pump phase noise at 1 MHz, estimate        -115 dBc/Hz   -116.1 dBc/Hz        fast_hot            model       met
-ref_spur           reference spur                                        -70 dBc       -69.5 dBc            slow_cold           model       missed
+phase_noise        filter and pump phase noise at 1 MHz, estimate        -115 dBc/Hz   -116.2 dBc/Hz        fast_hot            model       met
+ref_spur           reference spur                                        -70 dBc       -68.3 dBc            slow_cold           model       missed
+supply_spur        reference spur from the quiet locked VTUNE            -70 dBc       -69.4 dBc            slow_cold           extracted   missed
 pfd_reset          coincident UP and DOWN pulse (plan budget)            1.5 to 5 ns   2.30 to 3.93 ns      all three           schematic   met
 pfd_skew           UP/DOWN and complement skew (plan budget)             100 ps max    5.6 ps               fast_hot            schematic   met
-cp_charge          UP minus DOWN charge per 2 ns pulse pair, code 7      4 fC max      3.10 fC              slow_cold, 1.2 V    extracted   met
+cp_charge          UP minus DOWN charge per pulse pair, codes 0, 7, 15   4 fC max      4.11 fC              slow_cold, 1.2 V    extracted   missed
+cp_excursion       largest running charge during the pair (plan budget)  2.5 fC max    5.92 fC              slow_cold, 1.2 V    extracted   missed
+cp_supply_step     pair charge moved by a 100 mV supply step             0.5 fC max    0.57 fC              fast_hot            extracted   missed
 cp_leak            OUT leakage, both sources on their dumps              100 pA max    2.55 pA              fast_hot, 0.4 V     extracted   met
 ctrl_bench         control register bench around the loop model          0 failures    0                    RTL                 RTL         met
 ctrl_reset         unknown register outputs after reset                  0             0                    RTL                 RTL         met
@@ -300,11 +303,10 @@ The reference spur comes from the loop model's locked VTUNE at N = 858,
 whose component at 2 MHz is taken over whole reference cycles as narrowband
 FM. The model injects each reset pulse's measured UP minus DOWN charge at
 the end of the pulse. It does not model the pump's edges within the pulse,
-and so it reads low. The same fundamental taken from the supply bench's
-locked VTUNE without ripple (eight cycles, ``tools/transistor_spur.py`` on
-the run above) gives -69.3, -67.9 and -69.8 dBc at tt, slow_cold and
-fast_hot on the transistors, with the pump extracted, 2 to 8 dB above the
-model. That is a cross-check, not a figure of the row, which is on the
+and so it reads low. The supply bench takes the same fundamental from its
+own locked VTUNE without ripple, over ten whole detrended cycles, as the
+stretch row ``supply_spur`` on the transistors: -78.7, -69.4 and -79.4 dBc
+at tt, slow_cold and fast_hot with the pump, trim bank and bias extracted. That is a cross-check, not a figure of the row, which is on the
 model.
 
 The lock time of the model is compared with the transistors' at tt, and the
@@ -312,13 +314,14 @@ agreement is a goal of the sign-off. The phase margin is judged on the
 linear model only. ngspice models no gradient, so no simulated figure shows
 what the common-centroid placement buys.
 
-Two transistor rows are missed. The locked VTUNE moves 2.06 mV peak to peak
-without ripple at fast_hot against a budget of 1.5 mV, and 4.03 mV with
-supply ripple at slow_cold against the specification's 3 mV. At each REF
-edge the DOWN current reaches OUT about 0.3 ns after the UP current, and
-under ripple the pump's charge per pulse follows the supply level at the
-edge. The attempts made are recorded in ``doc/failures.rst``. The reference
-spur at slow_cold, -69.5 dBc, misses its stretch limit by 0.5 dB, and it
-comes from the same per-pulse charge: the static phase offset's UP pulse
-and the charge at the end of the reset pulse form a 2.8 to 3.9 ns dipole
-each cycle.
+The supply ripple row is met on the extraction at every corner: the locked
+VTUNE moves 2.08, 2.53 and 2.24 mV peak to peak with 100 mV of ripple at tt,
+slow_cold and fast_hot, against the specification's 3 mV. Without ripple it
+moves 1.28, 1.56 and 1.34 mV, against the plan's 1.5 mV, which slow_cold
+misses: there the DOWN current still reaches OUT about 0.1 ns after the UP
+current. The pulse-pair rows miss at the pump's slow corner too:
+``cp_charge`` reads 4.11 fC at code 15 and OUT 1.2 V (trim picks code 3
+there), the running charge during a pair reaches 5.9 fC against 2.5 fC, and
+a supply step inside the pair moves its charge by 0.57 fC at fast_hot
+against 0.5 fC. The attempts made are recorded in ``doc/failures.rst``, and
+each miss stands in ``signoff/pending``.

@@ -38,33 +38,38 @@ drawn by `layout/guntra_layout.py`, and every bench of `signoff/guntra.toml` sim
 their Magic extractions; the PFD, the filter and the kit buffers on REF and FB are
 schematics. Each drawn block also passes DRC, LVS and its own rows in its own
 configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
-figures below are from `signoff run signoff/guntra.toml -j 8` of commit 749dfb7. "Extracted"
+figures below are from the spec stage of `signoff run signoff/guntra.toml -j 8` in `.ci/run`
+on a clean clone of commit 5757179, whose circuits and drawing are those of this commit; that
+run was stopped before its planted faults when `cp_charge` missed at code 15. "Extracted"
 means the drawn blocks extracted and the others as schematics. "Model" means the loop model
 of the model bench, whose parameters come from block runs on those netlists at the same
 corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions and curves.
 
 | Row | Figure | Limit | Corners | Result | Netlist | Status |
 |---|---|---|---|---|---|---|
-| updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.42 % (fast_hot) | extracted | met |
-| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 0.81 % (sample 4) | extracted | met |
-| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 3.12 % (fast_hot) | extracted | met |
-| cp_charge | UP minus DOWN charge per 2 ns pulse, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 3.10 fC (slow_cold, OUT 1.2 V) | extracted | met |
-| cp_leak | OUT leakage, both sources off, OUT 0.4 to 1.2 V | 100 pA max | all three | 2.55 pA (fast_hot) | extracted | met |
-| trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.79 % (slow_cold) | extracted | met |
-| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.98 % (sample 1) | extracted | met |
-| trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.71 % (slow_cold, -40 C, 1.62 V) | extracted | met |
-| pretrim_spread | Icp times R at code 7 | printed | all three | -10.2 to +8.9 % | extracted | stretch |
+| updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.41 % (fast_hot) | extracted | met |
+| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 1.15 % (sample 8) | extracted | met |
+| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 3.56 % (fast_hot) | extracted | met |
+| cp_charge | UP minus DOWN charge per 2 ns pulse, codes 0, 7, 15, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 4.11 fC (slow_cold, code 15, OUT 1.2 V; 26 of 27 points met) | extracted | pending |
+| cp_leak | OUT leakage, both sources off, same points | 100 pA max | all three | 2.55 pA (fast_hot) | extracted | met |
+| cp_excursion | largest running charge during the pair, same points | 2.5 fC max | all three | 5.92 fC (slow_cold, code 15, OUT 1.2 V) | extracted | pending |
+| cp_supply_step | pair's charge moved by a 100 mV supply step | 0.5 fC max | all three | 0.50 / 0.45 / 0.57 fC (tt / slow_cold / fast_hot) | extracted | pending |
+| trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.83 % (slow_cold) | extracted | met |
+| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.89 % (sample 6) | extracted | met |
+| trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.77 % (slow_cold, -40 C, 1.62 V) | extracted | met |
+| pretrim_spread | Icp times R at code 7 | printed | all three | -10.3 to +8.8 % | extracted | stretch |
 | lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 63.75 us | extracted | met |
 | lock | same | 100 us max | all three | 63.75 / 78.25 / 48.75 us (tt / slow_cold / fast_hot) | extracted | met |
-| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 3.84 / 4.03 / 3.84 mV (tt / slow_cold / fast_hot) | extracted | pending |
-| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 1.84 / 1.66 / 2.06 mV | extracted | pending |
-| power | locked, VDD and IBIAS | 220 uW max | tt | 105.2 uW | extracted | met |
+| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 2.08 / 2.53 / 2.24 mV (tt / slow_cold / fast_hot) | extracted | met |
+| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 1.28 / 1.56 / 1.34 mV | extracted | pending |
+| supply_spur | reference spur from the quiet locked VTUNE | -70 dBc | all three | -78.7 / -69.4 / -79.4 dBc | extracted | stretch, missed |
+| power | locked, VDD and IBIAS | 220 uW max | tt | 105.3 uW | extracted | met |
 | pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | schematic (PFD) | met |
 | pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | schematic (PFD) | met |
 | pm | phase margin after trim, N 714 to 858 | 40 deg min | all three | 56.15 deg (slow_cold, N 714) | model | met |
 | model_lock_tt | model's settling, N 850 to 858 | printed | tt | 63.75 us | model | stretch |
-| phase_noise | filter and pump at 1 MHz, estimate from .noise | -115 dBc/Hz | all three | -116.1 dBc/Hz (fast_hot) | model | stretch, met |
-| ref_spur | reference spur | -70 dBc | all three | -69.5 dBc (slow_cold) | model | stretch, missed |
+| phase_noise | filter and pump at 1 MHz, estimate from .noise | -115 dBc/Hz | all three | -116.2 dBc/Hz (fast_hot) | model | stretch, met |
+| ref_spur | reference spur | -70 dBc | all three | -68.3 dBc (slow_cold) | model | stretch, missed |
 | ctrl_bench | control register bench around the loop model | 0 failures | one run | 0 | RTL, Icarus | met |
 | ctrl_reset | unknown register outputs after reset | 0 | one run | 0 | RTL, Icarus | met |
 | flow_setup | setup slack, slow and fast Liberty, 5 % derate | 0 ns min | one run | 24.38 ns | routed | met |
