@@ -243,16 +243,11 @@ slack of each Liberty corner and the violation counts from the flow's own report
 
 ## 6. Notes on CI time
 
-The lock transient is the longest run. With the extracted blocks it took 209, 247 and
-192 s of CPU on one thread at tt, slow_cold and fast_hot (the lock bench's printed figure,
-in the `signoff run signoff/guntra.toml -j 8` of commit 749dfb7, with the other benches
-beside it), against a budget of 8 minutes a corner. The closed-loop benches merge the
-extraction's parallel fingers and its identical trim legs for this (doc/failures.rst 4.6
-and 4.8); over 10 us the two merges moved the FB edges by at most 0.1 ps and 0.05 ps. That
-run's spec stage took 640 s and its three planted faults 310 s. `.ci/run` on a clean
-clone of commit 35d63dd, with an empty HOME, took 17 minutes 21 s on 8 cores and exited 0:
-SIGNOFF OPEN for `signoff/guntra.toml` (only the rows in `signoff/pending` open, its three
-planted faults caught), SIGNOFF PASS for the three drawn blocks, and the trim layout fault
-caught. Its lock transients took 219, 269 and 210 s of CPU at tt, slow_cold and fast_hot,
-with the same iteration counts as the run above. `.ci/run` now runs `make lock` before `make check`,
-which adds one lock run at tt, a few minutes on one core.
+The lock transient is the longest run. Its Newton iterations are the same as before the
+supply repair (537,882 at tt), and its CPU time on one thread moves with the machine's load:
+350 s at tt in `make lock` with nothing beside it, and 515, 562 and 490 s at tt, slow_cold
+and fast_hot inside `signoff run -j 8` with the other benches beside it (the final `.ci/run`
+below), over the budget of 8 minutes a corner, which stays in `signoff/pending`. The
+closed-loop benches merge the extraction's parallel fingers and its identical trim legs
+for this (doc/failures.rst 4.6 and 4.8); over 10 us the two merges moved the FB edges by at
+most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. CIRESULT
