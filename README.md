@@ -250,4 +250,8 @@ and fast_hot inside `signoff run -j 8` with the other benches beside it (the fin
 below), over the budget of 8 minutes a corner, which stays in `signoff/pending`. The
 closed-loop benches merge the extraction's parallel fingers and its identical trim legs
 for this (doc/failures.rst 4.6 and 4.8); over 10 us the two merges moved the FB edges by at
-most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. CIRESULT
+most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. `.ci/run` on a clean clone of
+commit 702dafc, with an empty HOME, took 49 minutes on 8 cores and exited 0: SIGNOFF OPEN
+for `signoff/guntra.toml` (only rows in `signoff/pending` open, its four planted faults
+caught), SIGNOFF PASS for the three drawn blocks with the trim layout fault caught, and the
+clone unchanged. The commits after it change only the README and the pending list.
