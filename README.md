@@ -254,4 +254,5 @@ most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. `.ci
 commit 702dafc, with an empty HOME, took 49 minutes on 8 cores and exited 0: SIGNOFF OPEN
 for `signoff/guntra.toml` (only rows in `signoff/pending` open, its four planted faults
 caught), SIGNOFF PASS for the three drawn blocks with the trim layout fault caught, and the
-clone unchanged. The commits after it change only the README and the pending list.
+clone unchanged. The commits after it change only the README, the datasheet and the pending
+list.
