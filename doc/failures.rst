@@ -300,7 +300,7 @@ copies of the extraction (``netlist`` key, the same bench) the canceller at
 2.23 mV at tt, slow_cold and fast_hot. The figures of the committed drawing
 are in the README's results. ``supply_ripple`` is met at every corner on the
 extraction. ``supply_quiet`` misses at slow_cold by
-0.07 mV, and ripple is over the 2 mV aimed at slow_cold and fast_hot.
+0.06 mV, and ripple is over the 2 mV aimed at slow_cold and fast_hot.
 
 What is left at slow_cold: the DOWN current still reaches OUT later than
 the UP current, by about 0.1 ns on the extraction, because the switch gate

@@ -74,7 +74,7 @@ xcgh     vgh     VSS     sky130_fd_pr__cap_mim_m3_1   w=30 l=30                 
 * rises as fast as guo falls and the canceller below keeps step with the
 * kick.
 xguop    guo     UP      VDD     VDD  sky130_fd_pr__pfet_01v8 w=1.5    l=0.15  ad=0.435  as=0.435  pd=3.58    ps=3.58    $ slow release, make before break
-xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ turns xpuo on in 0.2 ns at slow_cold
+xguon    guo     UP      vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ sets guo's fall, the edge of the kick
 xgudp    gud     UPB     VDD     VDD  sky130_fd_pr__pfet_01v8 w=3      l=0.15  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ gud rises with guo's fall
 xgudn    gud     UPB     vbpcn   VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ as xguon
 
