@@ -52,6 +52,18 @@ xndc     k2      VBNC    k       VSS  sky130_fd_pr__nfet_01v8 w=13.44  l=0.5   a
 xndo     OUT     gdo     k2      VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.5   ad=0.58   as=0.58   pd=4.58    ps=4.58    $ saturated from OUT 0.45 V, L 0.5 against DIBL
 xndd     VDD     gdd     k2      VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.5   ad=0.58   as=0.58   pd=4.58    ps=4.58    $ as xndo
 
+* Supply balance. Node a has about 8 fF of wiring to nets that do not
+* follow VDD (mostly OUT, ATR and VSS beside its straps in the cascode
+* strip), so a supply step lifts it through its cascodes, over about 1 ns,
+* and inside a pulse that charge is taken from OUT. k, the DOWN sink's
+* drain, settles through its cascode at about the same rate: a MIM from it
+* to VDD takes a like charge from the DOWN current, so a step inside or
+* just before a pulse pair moves both currents alike. On k2 the MIM slowed
+* the DOWN switching and the locked pulse; k is already 60 fF. Without it a
+* 100 mV step moved the pair's charge 0.57 fC at fast_hot
+* (doc/failures.rst 1.10).
+xbal     k       VDD     sky130_fd_pr__cap_mim_m3_1   w=2    l=2                                                        $ 9.5 fF with its edge, set at fast_hot and slow_cold
+
 *------------------------------------------------------------------------------
 * Switch gate rail
 *------------------------------------------------------------------------------

@@ -1123,6 +1123,7 @@ def guntra_cp():
                     for metal in metals:
                         tie(cell, metal, y)
             vss_low = found["VSS"][0]
+            k_bus = found["k"][0]
     for net, x in n_risers.items():
         riser(cell, x, min(n_stops[net]), max(n_stops[net]), n_stops[net])
 
@@ -1181,6 +1182,21 @@ def guntra_cp():
     rect(cell, "met3", cnc_bottom[0], up_tracks["gud"] - 0.15, cnc_bottom[2], cnc_bottom[1] + 0.6)
     wire(cell, "met4", [(middle(cnc_plate), level(cnc_plate)), (out_x, level(cnc_plate))], 0.5)
     via(cell, out_x, level(cnc_plate), "met1", "met4")
+
+    # Supply balance right of the ports: the bottom plate reaches back whole
+    # to the DOWN band's VDD track, run on past the columns and clear of the
+    # port tracks' ends, and the top plate comes down in met4 to k's bus
+    # over the DOWN array.
+    size = DEVICES["xbal"]["w"]
+    bal_via = snap(edge + 0.6)
+    bal_x = snap(bal_via + 1.2)
+    bal_bottom, bal_plate = mim(cell, bal_x, snap(down_tracks["VDD"] - size / 2), size, DEVICES["xbal"]["l"])
+    down_reach["VDD"].append(bal_via)
+    via(cell, bal_via, down_tracks["VDD"], "met2", "met3")
+    rect(cell, "met3", bal_via - 0.3, bal_bottom[1], bal_bottom[2], bal_bottom[3])
+    k_x = snap(ndc_device["diff"][2] - 0.3)
+    wire(cell, "met4", [(middle(bal_plate), level(bal_plate)), (middle(bal_plate), k_bus), (k_x, k_bus)], 0.5)
+    via(cell, k_x, k_bus, "met2", "met4")
 
     # Switch-rail resistor and its replica switch
     length = DEVICES["xghr"]["l"] / RESISTOR_UNITS
