@@ -16,7 +16,7 @@ PMOS_JUNCTION = {"area": (0.738e-15, 0.726), "side": (0.0989e-15, 0.775), "gate_
 
 # Nets by the rail they follow. Logic swings between the rails, so it counts
 # as the other rail for a line of either side. OUT and ATR follow neither.
-VSS_SIDE = {"VSS", "VBN", "VBNC", "ng", "vgh", "nr", "k", "k2", "ghm", "gdo", "gdd", "gdn", "gop",
+VSS_SIDE = {"VSS", "VBN", "VBNC", "ng", "vgh", "nr", "k", "k2", "dmp", "ghm", "gdo", "gdd", "gdn", "gop",
             "ref1", "ref2", "IBIAS"}
 VDD_SIDE = {"VDD", "VBPC", "ITRIM", "vbpcn", "a", "pr", "pc", "guo", "gud", "gut"}
 LOGIC    = {"UP", "UPB", "DN", "DNB", "TEST", "testb", "TRIM0", "TRIM1", "TRIM2", "TRIM3"}

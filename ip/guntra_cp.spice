@@ -31,8 +31,16 @@ xnrc     ng      VBNC    nr      VSS  sky130_fd_pr__nfet_01v8 w=13.44  l=0.5   a
 * dump's VSS to OUT. At L 0.25 the charge per pulse varied 2.7 fC with OUT.
 xpu      a       ITRIM   VDD     VDD  sky130_fd_pr__pfet_01v8 w=180    l=5     ad=52.2   as=52.2   pd=360.58  ps=360.58  $ gm/ID 15 at L 5: 900 um2 for 0.3% sigma
 xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
-xpud     VSS     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
+xpud     dmp     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
+
+* The dump returns through a diode that holds its drain near the locked
+* VTUNE (0.85 to 0.92 V over the corners), so the output and dump cascodes
+* see about the same drain voltage and their DIBL leaves node a where it
+* was as the current steers. With the dump at VSS, a moved at each UP edge
+* and its 0.2 pF took the charge from OUT: -2.5 fC a pulse pair at
+* slow_cold, OUT 0.8 V (doc/failures.rst 1.10).
+xdd      dmp     dmp     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=1     ad=0.29   as=0.29   pd=2.58    ps=2.58    $ Vgs near 0.9 V at Icp, L 1 for a steady level
 
 *------------------------------------------------------------------------------
 * DOWN sink, static cascode and steering switches
@@ -56,12 +64,11 @@ xndd     VDD     gdd     k2      VSS  sky130_fd_pr__nfet_01v8 w=2      l=0.5   a
 * follow VDD (mostly OUT, ATR and VSS beside its straps in the cascode
 * strip), so a supply step lifts it through its cascodes, over about 1 ns,
 * and inside a pulse that charge is taken from OUT. k, the DOWN sink's
-* drain, settles through its cascode at about the same rate: a MIM from it
+* drain, is also a wide drain that settles through a cascode: a MIM from it
 * to VDD takes a like charge from the DOWN current, so a step inside or
-* just before a pulse pair moves both currents alike. On k2 the MIM slowed
-* the DOWN switching and the locked pulse; k is already 60 fF. Without it a
-* 100 mV step moved the pair's charge 0.57 fC at fast_hot
-* (doc/failures.rst 1.10).
+* just before a pulse pair moves both currents alike. On k2 the MIM moved
+* the DOWN switching and the locked pulse. Without it a 100 mV step moved
+* the pair's charge 0.57 fC at fast_hot (doc/failures.rst 1.10).
 xbal     k       VDD     sky130_fd_pr__cap_mim_m3_1   w=2    l=2                                                        $ 9.5 fF with its edge, set at fast_hot and slow_cold
 
 *------------------------------------------------------------------------------

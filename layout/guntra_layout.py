@@ -996,7 +996,7 @@ def guntra_cp():
     column = snap(risers[RISERS[-1]] + 0.9)
     row1, row2 = plan["up"][1], plan["up"][1] + p_width + ROW_GAP
     up_straps, up_pads, up_device = cascode(
-        cell, column, row1 + 10.0, ["a", "ATR", "a", "VSS", "a", "OUT", "a"],
+        cell, column, row1 + 10.0, ["a", "ATR", "a", "dmp", "a", "OUT", "a"],
         ["xput", "xput", "xpud", "xpud", "xpuo", "xpuo"], "down")
     up_right = up_device["diff"][2]
     prc_straps, prc_pads, prc_device = cascode(cell, column, row2 + 16.0, ["ITRIM", "pr", "ITRIM"],
@@ -1039,8 +1039,10 @@ def guntra_cp():
     itrim_port = stops["ITRIM"][-1]
 
     # Cascode buses and gate stubs
-    local = {"OUT": row1 + 1.0, "VSS": row1 + 5.0, "ATR": row1 + 7.0}
-    ends = {"OUT": out_x + 0.2, "VSS": vss_x + 0.2, "ATR": edge}
+    local = {"OUT": row1 + 1.0, "dmp": row1 + 5.0, "ATR": row1 + 7.0}
+    dd_x = snap(edge + 1.6)
+    dmp_x, dd_vss_x = snap(dd_x + DEVICES["xdd"]["w"] + 0.6), snap(dd_x - 0.9)
+    ends = {"OUT": out_x + 0.2, "dmp": dmp_x + 0.2, "ATR": edge}
     for net, y in local.items():
         bus(cell, y, min(m[0] for m in up_straps[net]) - 0.2, ends[net])
         for metal in up_straps[net]:
@@ -1198,6 +1200,20 @@ def guntra_cp():
     wire(cell, "met4", [(middle(bal_plate), level(bal_plate)), (middle(bal_plate), k_bus), (k_x, k_bus)], 0.5)
     via(cell, k_x, k_bus, "met2", "met4")
 
+    # UP dump diode right of the ports, level with the cascodes: its drain
+    # and gate go up to the dump bus, its source and the p-tap below it down
+    # to a VSS bus that the VSS column brings under the dump bus.
+    dd_vss = snap(row1 + 3.0)
+    dd_y = snap(local["dmp"] - 1.3)
+    dd = mos(cell, dd_x, dd_y, DEVICES["xdd"]["w"], [DEVICES["xdd"]["l"]], "n", pads=[("left", None, "x")])
+    gate_nets(["VSS", "dmp"], ["xdd"])
+    for li in (dd["nodes"][1], dd["pads"][0]):
+        drop(cell, dmp_x, landing(cell, li, dmp_x), local["dmp"])
+    drop(cell, dd_vss_x, landing(cell, dd["nodes"][0], dd_vss_x), dd_vss)
+    dd_tap = tap_strip(cell, (dd_x, dd_y - TAP_GAP - TAP_WIDTH, dd_x + DEVICES["xdd"]["w"], dd_y - TAP_GAP))
+    rect(cell, "met1", dd_vss_x - STUB / 2, dd_tap[1], dd_tap[2], dd_tap[3])
+    bus(cell, dd_vss, vss_x - 0.2, dd_vss_x + 0.2)
+
     # Switch-rail resistor and its replica switch
     length = DEVICES["xghr"]["l"] / RESISTOR_UNITS
     heads = []
@@ -1259,8 +1275,8 @@ def guntra_cp():
             riser(cell, x, min(stops[net]), max(stops[net]), stops[net])
     rect(cell, "met1", out_x - STUB / 2, out_low - 0.15, out_x + STUB / 2, local["OUT"] + 0.16)
     via(cell, out_x, local["OUT"], "met1", "met2")
-    rect(cell, "met1", vss_x - STUB / 2, vss_low - 0.16, vss_x + STUB / 2, local["VSS"] + 0.16)
-    for y in (local["VSS"], vss_low):
+    rect(cell, "met1", vss_x - STUB / 2, vss_low - 0.16, vss_x + STUB / 2, dd_vss + 0.16)
+    for y in (dd_vss, vss_low):
         via(cell, vss_x, y, "met1", "met2")
     draw_tracks(cell, up_tracks, up_reach)
     draw_tracks(cell, down_tracks, down_reach)
