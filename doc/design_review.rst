@@ -53,8 +53,8 @@ The findings are listed in the order of the review, most serious first.
      - breaks supply_ripple and spur
      - Superseded by S3: the mirror devices conduct all the time and the
        current is steered at the cascode sources, so no node floats.
-     - ``cp_charge`` (charge per pulse); ``supply_quiet`` (pending at
-       2.06 mV, fast_hot, extracted)
+     - ``cp_charge`` (charge per pulse); ``supply_quiet`` (met on the
+       extraction at every corner, doc/failures.rst 1.11)
    * - R5
      - The turn-on kick of the source node moves the shared PMOS gate and
        lowers the slope at short errors.
@@ -188,8 +188,10 @@ runs that doc/failures.rst and the README name.
        now sit in a well at vgh, and the MIM is gone, because the kick
        offsets the DOWN current's later arrival at slow_cold (1.8). Not
        enough: the DOWN path still turns on about 0.3 ns after the UP path.
-     - ``supply_quiet`` and ``supply_ripple``: missed, 2.06 mV (fast_hot)
-       and 4.03 mV (slow_cold) extracted, pending; ``doc/plots/vtune_cycle.png``
+     - ``supply_quiet`` and ``supply_ripple``: missed then, 2.06 mV
+       (fast_hot) and 4.03 mV (slow_cold) extracted; met on the extraction
+       at every corner after doc/failures.rst 1.9 to 1.11;
+       ``doc/plots/vtune_cycle.png``
    * - C3
      - Lock transient 503 to 579 s of CPU a corner before extraction.
      - CI time
@@ -271,9 +273,10 @@ doc/bias_settling.rst and the README name.
      - VBNC runs past a VSS bus with only VSS-side buses beside it and has
        7.3 pF with a MIM over each row; the VDD-side and logic buses lie
        above the legs; a VSS riser parts the pump's VSS-side risers from
-       the VDD-side ones. ``supply_ripple``
-       is met on the extraction at every corner; the 2 mV aimed is not, at
-       slow_cold and fast_hot.
+       the VDD-side ones. A MIM from k to VDD balances node a's wiring to
+       VSS-side nets under a supply step (doc/failures.rst 1.10).
+       ``supply_ripple`` is met on the extraction at every corner; the
+       2 mV aimed is not, at slow_cold.
      - ``supply_ripple``; ``make partition``; ``tests/test_layout_supply.py``;
        ``cp_supply_step``
    * - D2
@@ -283,9 +286,11 @@ doc/bias_settling.rst and the README name.
      - A canceller from the UP dump gate, which swings against guo between
        the same rails; the NOR's static device at the rail and wider
        pull-ups; the NOR's pull-downs strong, because at DN's fall the dump
-       restores k2 from VDD. Quiet is met at tt and fast_hot and misses at
-       slow_cold, where DOWN still arrives late; the excursion budget
-       (2.5 fC) is not met. Open, in ``signoff/pending``.
+       restores k2 from VDD; the UP dump returns through a diode near the
+       locked VTUNE, so the cascodes' DIBL leaves node a still as the
+       current steers (doc/failures.rst 1.11). Quiet is met at every
+       corner, within the row but not within the 1.0 mV aimed; the
+       excursion budget (2.5 fC) is not met. Open, in ``signoff/pending``.
      - ``supply_quiet``; ``cp_charge``; ``cp_excursion``; ``supply_spur``
    * - D3
      - ``make lock`` failed on a fresh clone: no GDS.

@@ -318,6 +318,101 @@ slow transistors with low R and C, -40 C and 1.62 V, at code 15 and OUT
 product does not run there at code 15; the case is listed in
 ``signoff/pending``.
 
+1.10 A supply step inside the pulse pair
+----------------------------------------
+
+``cp_supply_step`` read 0.50, 0.45 and 0.57 fC at tt, slow_cold and
+fast_hot on the extracted blocks (limit 0.5), worst with the step 0.5 ns
+into the pair, and 0.52 fC at fast_hot with the step 1 ns before it. With
+all three blocks as schematics it read 0.12 fC at fast_hot
+(``signoff sim signoff/guntra.toml cp_supply_step --schematic``), so the
+drawing carried it.
+
+The waveforms of a copy of the bench's deck at fast_hot (the step 1 ns
+before the pair, each run less its twin without the step) showed two
+parts. Node a, the UP source's drain, lagged VDD by 3 mV 1 ns after the
+step and recovered over about 1 ns, with a 0.8 mV tail that follows
+vbpcn. It has 7.7 fF of wiring to nets that do not follow VDD (2.2 fF to
+ATR, 2.1 fF to OUT, 2.5 fF to VSS, 0.9 fF to ng and vgh), and that charge,
+0.77 fC for 100 mV, comes from its cascodes, from OUT when the step falls
+in a pulse. Dropping those five capacitors in a copy of the extraction cut
+the step 0.5 ns in from 0.57 to 0.11 fC and the step before from 0.52 to
+0.24 fC. The rest was the UP output gate: its pull-down's overdrive is UP's
+level, which the PFD holds, less vbpcn, which follows VDD, so guo fell
+40 ps later after the step and the UP current started later.
+
+The straps of the UP cascode strip carry a's wiring: Magic on a copy of
+the drawing with a's straps cut from their bus gave 2.0 of OUT's 2.1 fF to
+a between the straps beside OUT's (1.3 fF in local interconnect and
+contacts, 0.7 fF in met1). Every finger puts its source beside its drain,
+and widening a's regions from 0.30 to 1.30 um left 1.78 fF, so the
+drawing cannot shed it.
+
+Attempt 1: the UP output gate's pull-down at 4 um and a 4.4 fF MIM from k2
+to VDD, which feeds the DOWN switch that conducts a like charge (commit not
+kept; the same benches). The step read 0.30, 0.27 and 0.36 fC and
+``cp_charge`` 3.64 fC at worst, but ``supply_quiet`` rose to 1.21, 1.92 and
+1.54 mV at tt, slow_cold and fast_hot. Exchanged one at a time (edited
+copies of the extraction, ``netlist`` key), the faster pull-down gave 1.85
+and 1.54 mV at slow_cold and fast_hot and the MIM on k2 1.66 and 1.33 mV:
+guo now fell ahead of the canceller's gud, and the locked VTUNE's dip at
+the pulse's start at slow_cold went from -0.25 to -0.5 mV; with the MIM on
+k2 the locked pulse's plateau stood about 0.1 mV higher.
+
+Attempt 2: k2 as slow as a, with 50 or 100 fF more to VSS beside the
+MIM. The step before the pair improved (0.45 and 0.43 fC at fast_hot
+against 0.51), but at OUT 0.4 V the DOWN switch leaves saturation, k2
+steps between the two states, and with 100 fF the pair's charge read
+16 fC at slow_cold, code 15.
+
+The fix: the MIM on k, the DOWN sink's drain, which like a is a wide
+drain that settles through a cascode, so the step before the pair
+balances as well as the step inside it. It leaves the DOWN switching and
+the pair's charge as they were (-1.43, -1.96 and -2.46 fC at
+fast_hot, tt and slow_cold, unchanged), and a swept size (1.3, 1.7, 2.0
+and 2.3 um square) gave the worst step 0.45, 0.36, 0.29 and 0.39 fC over
+the three corners. At 2.0 um (9.5 fF) the drawn pump (commit 25dc845)
+gives 0.08, 0.23 and 0.27 fC at tt, slow_cold and fast_hot, and the supply
+bench quiet 1.28, 1.56 and 1.33 mV and ripple 1.91, 2.40 and 2.01 mV, the
+ripple 0.1 to 0.2 mV lower than before (``signoff sim
+signoff/guntra.toml supply`` and ``cp_supply_step`` at the three corners).
+
+1.11 Node a moved by the cascodes' DIBL
+---------------------------------------
+
+The UP dump cascode returned to VSS and the output cascode to OUT, so the
+two saw 1.4 V and 0.6 V across them at slow_cold and OUT 0.8 V. Their DIBL
+set node a 4.0 mV lower while the dump conducted than while OUT did (DC
+runs of the extracted block deck at slow_cold, UP held off and on), and at
+each UP edge a's 0.2 pF took that step's charge from OUT. It made the
+pair's charge more negative as OUT rose: ``cp_charge`` read 4.11 fC at
+slow_cold, code 15, OUT 1.2 V, and the pair of ``cp_supply_step`` (code 7,
+OUT 0.8 V) -2.46 fC. In lock UP leads DOWN to make that charge up, and the
+lead sets the plateau of ``supply_quiet`` (1.56 mV at slow_cold).
+
+The fix: the dump returns through an NMOS diode, 1 um by 1 um, whose gate
+voltage at Icp, 0.88, 0.92 and 0.85 V at tt, slow_cold and fast_hot, lies
+near the locked VTUNE (0.88 V on the bench). Node a now moves -0.8 mV as
+the current steers at slow_cold. On an edited copy of the extraction the
+supply bench read quiet 1.10, 1.25 and 1.31 mV. Drawn (commit 8e0c41a,
+the diode right of the ports, level with the cascodes, with its own tap):
+
+- the pair's charge at OUT 0.8 V, code 7: -1.38, -1.56 and -1.05 fC at tt,
+  slow_cold and fast_hot, from -1.96, -2.46 and -1.43 fC
+  (``cp_supply_step``, which also reads 0.12, 0.25 and 0.29 fC);
+- ``cp_charge`` 2.96 fC at worst, from 4.11 fC; ``cp_excursion`` 4.87 fC
+  at worst, from 5.92 fC, and 15 of the 27 points still over 2.5 fC;
+- ``supply_quiet`` 1.21, 1.37 and 1.16 mV, ``supply_ripple`` 1.82, 2.31
+  and 1.78 mV, ``supply_spur`` -79.4, -70.3 and -79.2 dBc;
+- the model's ``ref_spur`` -71.5 dBc at slow_cold, from -68.3 dBc, and
+  -79.0 dBc at fast_hot.
+
+Each figure is from ``signoff sim signoff/guntra.toml`` with the bench
+named, at the three corners (the model at slow_cold and fast_hot). The
+quiet figure is within the row's 1.5 mV at every corner but not within the
+1.0 mV of the plan's budget, and the ripple is over the 2 mV aimed at
+slow_cold.
+
 2. Bias
 =======
 

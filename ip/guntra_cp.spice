@@ -37,9 +37,9 @@ xput     ATR     gut     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   a
 * The dump returns through a diode that holds its drain near the locked
 * VTUNE (0.85 to 0.92 V over the corners), so the output and dump cascodes
 * see about the same drain voltage and their DIBL leaves node a where it
-* was as the current steers. With the dump at VSS, a moved at each UP edge
-* and its 0.2 pF took the charge from OUT: -2.5 fC a pulse pair at
-* slow_cold, OUT 0.8 V (doc/failures.rst 1.10).
+* was as the current steers. With the dump at VSS, a stepped 4 mV at each
+* UP edge at slow_cold, OUT 0.8 V, and its 0.2 pF took about 0.9 fC a pulse
+* pair from OUT (doc/failures.rst 1.11).
 xdd      dmp     dmp     VSS     VSS  sky130_fd_pr__nfet_01v8 w=1      l=1     ad=0.29   as=0.29   pd=2.58    ps=2.58    $ Vgs near 0.9 V at Icp, L 1 for a steady level
 
 *------------------------------------------------------------------------------
