@@ -413,6 +413,13 @@ quiet figure is within the row's 1.5 mV at every corner but not within the
 1.0 mV of the plan's budget, and the ripple is over the 2 mV aimed at
 slow_cold.
 
+The diode moves the balance point, not the slope: below it the pair's
+charge now rises. ``make crossings`` (doc/crossings.rst, commit 8f80652)
+meets 91 of its 92 figures; ``cp_charge`` reads 4.52 fC at the slow
+transistors with low R and C, -40 C and 1.62 V, at code 0 and OUT 0.4 V,
+where the trim picks code 3 or 4. The case is listed in
+``signoff/pending``.
+
 2. Bias
 =======
 
