@@ -94,7 +94,7 @@ fast_hot    ff           1.98     85        low
 The table below gives every row of the specification and the plan's block
 budgets, with the worst figure over the corners that the row covers. The
 figures are from the spec stage of ``signoff run signoff/guntra.toml -j 8``
-in ``.ci/run`` on a clean clone of commit 5757179. "Extracted" means that the pump, the trim bank and the bias are
+in ``.ci/run`` on a clean clone of commit d3d0642. "Extracted" means that the pump, the trim bank and the bias are
 their Magic extractions and the PFD, the filter and the kit buffers on REF
 and FB are schematics. "Model" means the loop model of the model bench,
 whose parameters come from block runs on those same netlists at the same
@@ -105,27 +105,27 @@ routed netlist.
 Row                Parameter                                             Limit         Worst figure         Corner              Source      Status
 =================  ====================================================  ============  ===================  ==================  ==========  ======
 updn_mismatch      UP/DOWN mismatch, VTUNE 0.4 to 1.2 V, codes 0, 8, 15  2 % max       0.41 %               fast_hot            extracted   met
-updn_mismatch_mc   same, 10 fixed mismatch seeds                         2 % max       1.15 %               tt, seed 8          extracted   met
-cp_gain            pump slope against Icp/2pi, errors 2 to 200 ns        10 % max      3.56 %               fast_hot            extracted   met
+updn_mismatch_mc   same, 10 fixed mismatch seeds                         2 % max       1.47 %               tt, seed 1          extracted   met
+cp_gain            pump slope against Icp/2pi, errors 2 to 200 ns        10 % max      3.74 %               fast_hot            extracted   met
 trim_process       Icp times R after trim at 27 C and 1.8 V              5 % max       1.83 %               slow_cold           extracted   met
-trim_mismatch      same, 10 fixed mismatch seeds                         5 % max       0.89 %               tt, seed 6          extracted   met
+trim_mismatch      same, 10 fixed mismatch seeds                         5 % max       0.72 %               tt, seed 2          extracted   met
 trim_drift         trimmed code over -40 to 85 C and 1.62 to 1.98 V      15 % max      4.77 %               slow_cold, -40 C    extracted   met
 pretrim_spread     Icp times R at code 7, untrimmed                      printed       -10.3 to +8.8 %      all three           extracted   stretch
 lock_tt            settling after N 850 to 858, 10 ppm                   100 us max    63.75 us             tt                  extracted   met
 lock               same, every corner                                    100 us max    78.25 us             slow_cold           extracted   met
-supply_ripple      locked VTUNE, 100 mV ripple at 50 MHz on VDD          3 mV max      2.53 mV              slow_cold           extracted   met
-supply_quiet       locked VTUNE without ripple (plan budget)             1.5 mV max    1.56 mV              slow_cold           extracted   missed
+supply_ripple      locked VTUNE, 100 mV ripple at 50 MHz on VDD          3 mV max      2.31 mV              slow_cold           extracted   met
+supply_quiet       locked VTUNE without ripple (plan budget)             1.5 mV max    1.37 mV              slow_cold           extracted   met
 power              locked, VDD and IBIAS                                 220 uW max    105.3 uW             tt                  extracted   met
 pm                 phase margin after trim, N 714 to 858                 40 deg min    56.15 deg            slow_cold, N 714    model       met
 model_lock_tt      model's settling for the step of lock                 printed       63.75 us             tt                  model       stretch
 phase_noise        filter and pump phase noise at 1 MHz, estimate        -115 dBc/Hz   -116.2 dBc/Hz        fast_hot            model       met
-ref_spur           reference spur                                        -70 dBc       -68.3 dBc            slow_cold           model       missed
-supply_spur        reference spur from the quiet locked VTUNE            -70 dBc       -69.4 dBc            slow_cold           extracted   missed
+ref_spur           reference spur                                        -70 dBc       -71.5 dBc            slow_cold           model       met
+supply_spur        reference spur from the quiet locked VTUNE            -70 dBc       -70.3 dBc            slow_cold           extracted   met
 pfd_reset          coincident UP and DOWN pulse (plan budget)            1.5 to 5 ns   2.30 to 3.93 ns      all three           schematic   met
 pfd_skew           UP/DOWN and complement skew (plan budget)             100 ps max    5.6 ps               fast_hot            schematic   met
-cp_charge          UP minus DOWN charge per pulse pair, codes 0, 7, 15   4 fC max      4.11 fC              slow_cold, 1.2 V    extracted   missed
-cp_excursion       largest running charge during the pair (plan budget)  2.5 fC max    5.92 fC              slow_cold, 1.2 V    extracted   missed
-cp_supply_step     pair charge moved by a 100 mV supply step             0.5 fC max    0.57 fC              fast_hot            extracted   missed
+cp_charge          UP minus DOWN charge per pulse pair, codes 0, 7, 15   4 fC max      2.96 fC              slow_cold, 1.2 V    extracted   met
+cp_excursion       largest running charge during the pair (plan budget)  2.5 fC max    4.87 fC              slow_cold, 1.2 V    extracted   missed
+cp_supply_step     pair charge moved by a 100 mV supply step             0.5 fC max    0.29 fC              fast_hot            extracted   met
 cp_leak            OUT leakage, both sources on their dumps              100 pA max    2.55 pA              fast_hot, 0.4 V     extracted   met
 ctrl_bench         control register bench around the loop model          0 failures    0                    RTL                 RTL         met
 ctrl_reset         unknown register outputs after reset                  0             0                    RTL                 RTL         met
@@ -137,8 +137,10 @@ flow_violations    routing, DRC and antenna violations                   0      
 The goal of the sign-off that the model's lock time agree with the
 transistors' within 15 % at tt is met. The settling rows read the end of the
 last ten-cycle window outside 10 ppm, and the windows end every 0.5 us, so
-the model and the transistors both read 63.75, 78.25 and 48.75 us at tt,
-slow_cold and fast_hot. At a finer resolution,
+the model and the transistors both read 63.75 and 78.25 us at tt and
+slow_cold; at fast_hot the model reads 48.75 us and the transistors
+48.25 us, their interpolated crossings (48.78 and 48.74 us) falling either
+side of a window's end. At a finer resolution,
 ``signoff sim signoff/guntra.toml lock model --corner tt`` of commit 327bbde
 gives the 10 ppm crossing, interpolated between windows (``settle_interp_us``
 and ``lock_interp_us``), at 64.053 us on the transistors, with the pump, trim
@@ -146,11 +148,11 @@ bank and bias extracted, and at 64.044 us on the model, 0.01 us apart. Over
 the 100 us after the step the ten-cycle FB frequencies of the two differ by
 at most 3.2 ppm, on an excursion of 4,850 ppm (``tools/agreement.py``).
 
-The stretch rows gate nothing. The two missed transistor rows and the missed
-stretch row are listed in ``signoff/pending`` with their reasons and stay
+The stretch rows gate nothing. The one missed row, the plan's budget
+``cp_excursion``, is listed in ``signoff/pending`` with its reason and stays
 open.
 
-The loop values below were measured by the model bench's block runs at each
+The loop values below were measured by the same run's model bench, block runs at each
 corner. C2 is everything at VTUNE without the VCO port: the filter's shunt
 capacitor, the pump's output and the wiring. The VCO port adds 0.5 pF. The
 currents and the charge per reset pulse are at VTUNE 0.8 V, the charge with
@@ -160,9 +162,9 @@ REF and FB rising together.
 Corner      Code  Icp (uA)   UP-DOWN     R (kOhm)  C1 (pF)   C2 (pF)    Pulse     Charge per   Crossover
                              (% of Icp)                                 (ns)      pulse (fC)   N 858 (kHz)
 ==========  ====  =========  ==========  ========  ========  =========  ========  ===========  ==========
-tt          7     10.014     -0.115      288.2     46.99     2.551      2.82      -2.18        49.99
-slow_cold   3     8.747      -0.156      313.8     52.72     2.864      3.92      -2.85        46.90
-fast_hot    12    11.586     -0.054      258.0     41.55     2.256      2.30      -1.88        52.74
+tt          7     10.008     -0.044      288.2     46.99     2.555      2.81      -1.62        49.95
+slow_cold   3     8.741      -0.064      313.8     52.72     2.868      3.91      -2.25        46.86
+fast_hot    12    11.580     +0.022      258.0     41.55     2.259      2.29      -1.56        52.71
 ==========  ====  =========  ==========  ========  ========  =========  ========  ===========  ==========
 
 Over N from 714 to 858 the phase margin stays between 56.2 and 57.9 deg at
@@ -175,7 +177,7 @@ sub-band chosen so that the step runs from 0.72 to 0.88 V. These are from
 =================
 
 The curves below are drawn by ``make docplots`` from the run folders of the
-same ``signoff run`` (commit 749dfb7), and each names its run. The lock step
+same ``signoff run`` (commit d3d0642), and each names its run. The lock step
 at tt is on the transistors, with the pump, trim bank and bias extracted.
 VTUNE moves from 0.72 V to 0.88 V, and the divided clock,
 averaged over ten reference cycles, is inside 10 ppm from the settling time
@@ -305,7 +307,7 @@ FM. The model injects each reset pulse's measured UP minus DOWN charge at
 the end of the pulse. It does not model the pump's edges within the pulse,
 and so it reads low. The supply bench takes the same fundamental from its
 own locked VTUNE without ripple, over ten whole detrended cycles, as the
-stretch row ``supply_spur`` on the transistors: -78.7, -69.4 and -79.4 dBc
+stretch row ``supply_spur`` on the transistors: -79.4, -70.3 and -79.2 dBc
 at tt, slow_cold and fast_hot with the pump, trim bank and bias extracted. That is a cross-check, not a figure of the row, which is on the
 model.
 
@@ -315,13 +317,16 @@ linear model only. ngspice models no gradient, so no simulated figure shows
 what the common-centroid placement buys.
 
 The supply ripple row is met on the extraction at every corner: the locked
-VTUNE moves 2.08, 2.53 and 2.24 mV peak to peak with 100 mV of ripple at tt,
-slow_cold and fast_hot, against the specification's 3 mV. Without ripple it
-moves 1.28, 1.56 and 1.34 mV, against the plan's 1.5 mV, which slow_cold
-misses: there the DOWN current still reaches OUT about 0.1 ns after the UP
-current. The pulse-pair rows miss at the pump's slow corner too:
-``cp_charge`` reads 4.11 fC at code 15 and OUT 1.2 V (trim picks code 3
-there), the running charge during a pair reaches 5.9 fC against 2.5 fC, and
-a supply step inside the pair moves its charge by 0.57 fC at fast_hot
-against 0.5 fC. The attempts made are recorded in ``doc/failures.rst``, and
-each miss stands in ``signoff/pending``.
+VTUNE moves 1.82, 2.31 and 1.78 mV peak to peak with 100 mV of ripple at tt,
+slow_cold and fast_hot, against the specification's 3 mV (the plan aims at
+2 mV, which slow_cold misses). Without ripple it moves 1.21, 1.37 and
+1.16 mV, against the plan's 1.5 mV. The UP dump returns through a diode near
+the locked VTUNE, so that the UP cascodes' DIBL leaves their source node
+still as the current steers, and a MIM from the DOWN sink's drain to VDD
+balances that node's wiring to VSS-side nets under a supply step
+(``doc/failures.rst`` 1.10 and 1.11). ``cp_charge`` reads 2.96 fC at worst
+and a supply step inside the pair moves its charge by 0.29 fC at most. The
+running charge during a pair still reaches 4.87 fC against 2.5 fC at
+slow_cold, code 15, OUT 1.2 V, where the UP dump gate falls about 0.1 ns
+before the output gate rises and the canceller's return leads the kick's;
+it stands in ``signoff/pending``.

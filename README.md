@@ -26,7 +26,10 @@ starts or ends. The UP current is steered by the gates of its output and dump ca
 and the DOWN current passes a static cascode and is steered by two switches above it, whose
 gates rise only to a rail that keeps them in saturation. The UP output cascode's gate kick
 is returned by a 2.8 fF MIM from the dump cascode's gate, which swings the other way
-between the same rails at the same moment. The bias lines are held to their own rails in
+between the same rails at the same moment. The UP dump returns through a diode that holds
+it near the locked VTUNE, so the cascodes' DIBL leaves their common source still as the
+current steers, and a MIM from the DOWN sink's drain to VDD balances that source's wiring
+to VSS-side nets when the supply steps. The bias lines are held to their own rails in
 the drawing: each has its wiring to nets of the other rail within a small fraction of its
 decoupling, and VBNC, the cascode gate line of all three drawn blocks, has 7.3 pF of MIM
 under its buses.
@@ -39,8 +42,7 @@ their Magic extractions; the PFD, the filter and the kit buffers on REF and FB a
 schematics. Each drawn block also passes DRC, LVS and its own rows in its own
 configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
 figures below are from the spec stage of `signoff run signoff/guntra.toml -j 8` in `.ci/run`
-on a clean clone of commit 5757179, whose circuits and drawing are those of this commit; that
-run was stopped before its planted faults when `cp_charge` missed at code 15. "Extracted"
+on a clean clone of commit d3d0642, whose circuits and drawing are those of this commit. "Extracted"
 means the drawn blocks extracted and the others as schematics. "Model" means the loop model
 of the model bench, whose parameters come from block runs on those netlists at the same
 corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions and curves.
@@ -48,28 +50,28 @@ corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions 
 | Row | Figure | Limit | Corners | Result | Netlist | Status |
 |---|---|---|---|---|---|---|
 | updn_mismatch | UP/DOWN mismatch, VTUNE 0.4 to 1.2 V | 2 % max | tt, slow_cold, fast_hot | 0.41 % (fast_hot) | extracted | met |
-| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 1.15 % (sample 8) | extracted | met |
-| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 3.56 % (fast_hot) | extracted | met |
-| cp_charge | UP minus DOWN charge per 2 ns pulse, codes 0, 7, 15, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 4.11 fC (slow_cold, code 15, OUT 1.2 V; 26 of 27 points met) | extracted | pending |
+| updn_mismatch_mc | same, 10 fixed seeds | 2 % max | tt | 1.47 % (sample 1) | extracted | met |
+| cp_gain | pump slope against Icp/2pi, 2 to 200 ns | 10 % max | all three | 3.74 % (fast_hot) | extracted | met |
+| cp_charge | UP minus DOWN charge per 2 ns pulse, codes 0, 7, 15, OUT 0.4, 0.8, 1.2 V | 4 fC max | all three | 2.96 fC (slow_cold, code 15, OUT 1.2 V) | extracted | met |
 | cp_leak | OUT leakage, both sources off, same points | 100 pA max | all three | 2.55 pA (fast_hot) | extracted | met |
-| cp_excursion | largest running charge during the pair, same points | 2.5 fC max | all three | 5.92 fC (slow_cold, code 15, OUT 1.2 V) | extracted | pending |
-| cp_supply_step | pair's charge moved by a 100 mV supply step | 0.5 fC max | all three | 0.50 / 0.45 / 0.57 fC (tt / slow_cold / fast_hot) | extracted | pending |
+| cp_excursion | largest running charge during the pair, same points | 2.5 fC max | all three | 4.87 fC (slow_cold, code 15, OUT 1.2 V; 15 of 27 points over) | extracted | pending |
+| cp_supply_step | pair's charge moved by a 100 mV supply step | 0.5 fC max | all three | 0.12 / 0.25 / 0.29 fC (tt / slow_cold / fast_hot) | extracted | met |
 | trim_process | Icp times R after trim, 27 C, 1.8 V | 5 % max | all three | 1.83 % (slow_cold) | extracted | met |
-| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.89 % (sample 6) | extracted | met |
+| trim_mismatch | same, 10 fixed seeds | 5 % max | tt | 0.72 % (sample 2) | extracted | met |
 | trim_drift | trimmed code over -40/85 C and 1.62/1.98 V | 15 % max | all three | 4.77 % (slow_cold, -40 C, 1.62 V) | extracted | met |
 | pretrim_spread | Icp times R at code 7 | printed | all three | -10.3 to +8.8 % | extracted | stretch |
 | lock_tt | settling, N 850 to 858, 10 ppm | 100 us max | tt | 63.75 us | extracted | met |
-| lock | same | 100 us max | all three | 63.75 / 78.25 / 48.75 us (tt / slow_cold / fast_hot) | extracted | met |
-| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 2.08 / 2.53 / 2.24 mV (tt / slow_cold / fast_hot) | extracted | met |
-| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 1.28 / 1.56 / 1.34 mV | extracted | pending |
-| supply_spur | reference spur from the quiet locked VTUNE | -70 dBc | all three | -78.7 / -69.4 / -79.4 dBc | extracted | stretch, missed |
+| lock | same | 100 us max | all three | 63.75 / 78.25 / 48.25 us (tt / slow_cold / fast_hot) | extracted | met |
+| supply_ripple | VTUNE with 100 mV supply ripple | 3 mV max | all three | 1.82 / 2.31 / 1.78 mV (tt / slow_cold / fast_hot) | extracted | met |
+| supply_quiet | locked VTUNE without ripple | 1.5 mV max | all three | 1.21 / 1.37 / 1.16 mV | extracted | met |
+| supply_spur | reference spur from the quiet locked VTUNE | -70 dBc | all three | -79.4 / -70.3 / -79.2 dBc | extracted | stretch, met |
 | power | locked, VDD and IBIAS | 220 uW max | tt | 105.3 uW | extracted | met |
 | pfd_reset | PFD reset pulse | 1.5 to 5 ns | all three | 2.30 to 3.93 ns | schematic (PFD) | met |
 | pfd_skew | UP/DN and complement skew | 100 ps max | all three | 5.6 ps (fast_hot) | schematic (PFD) | met |
 | pm | phase margin after trim, N 714 to 858 | 40 deg min | all three | 56.15 deg (slow_cold, N 714) | model | met |
 | model_lock_tt | model's settling, N 850 to 858 | printed | tt | 63.75 us | model | stretch |
 | phase_noise | filter and pump at 1 MHz, estimate from .noise | -115 dBc/Hz | all three | -116.2 dBc/Hz (fast_hot) | model | stretch, met |
-| ref_spur | reference spur | -70 dBc | all three | -68.3 dBc (slow_cold) | model | stretch, missed |
+| ref_spur | reference spur | -70 dBc | all three | -71.5 dBc (slow_cold) | model | stretch, met |
 | ctrl_bench | control register bench around the loop model | 0 failures | one run | 0 | RTL, Icarus | met |
 | ctrl_reset | unknown register outputs after reset | 0 | one run | 0 | RTL, Icarus | met |
 | flow_setup | setup slack, slow and fast Liberty, 5 % derate | 0 ns min | one run | 24.38 ns | routed | met |
@@ -79,12 +81,14 @@ corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions 
 The model agrees with the transistors on the main figure, so the agreement goal (within
 15 %) is met. For the step of the lock row, in the run above, the ten-cycle FB frequency of
 the lock bench on the transistors (the pump, trim bank and bias extracted) and of the model
-stay within 2.7 ppm of each other over the 100 us after the step, on an excursion of
-4,855 ppm. Their 10 ppm crossings, interpolated between windows, are 63.96 us on the
-transistors and 64.04 us on the model at tt, 0.08 us apart, and 0.07 and 0.03 us apart at
+stay within 2.8 ppm of each other over the 100 us after the step, on an excursion of
+4,855 ppm (5.4 and 2.5 ppm at slow_cold and fast_hot). Their 10 ppm crossings, interpolated
+between windows, are 64.16 us on the transistors and 64.04 us on the model at tt, 0.12 us
+apart, and 0.21 and 0.04 us apart at
 slow_cold and fast_hot (`tools/agreement.py`). The settling rows read both at the
-extractor's 0.5 us window grid: 63.75, 78.25 and 48.75 us at tt, slow_cold and fast_hot, on
-the model as on the transistors. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
+extractor's 0.5 us window grid: 63.75 and 78.25 us at tt and slow_cold on the model as on
+the transistors, and at fast_hot 48.75 us on the model and 48.25 us on the transistors,
+whose interpolated crossings (48.78 and 48.74 us) fall either side of a window's end. `make sweep` runs the model over N from 714 to 858 and writes `doc/model_sweep.csv`
 (commit a6a8229): a step of eight settles in 63.75 to 80.25 us over the corners, and the
 phase margin stays between 56.2 and 57.9 deg.
 
@@ -93,28 +97,32 @@ blocks, had 38.5 fF of wiring to nets that follow VDD against 0.87 pF of decoupl
 the trim bank carried about 1 mV of the 2 mV excess (doc/supply_partition.rst, the blocks of
 commit 33fdb24). VBNC now runs past a VSS bus with only VSS-side buses beside it and has
 7.3 pF of MIM under its buses, and the pump's UP gate kick is returned by a MIM from the dump
-gate. On the extraction `supply_ripple` is met at every corner: 2.08, 2.53 and 2.24 mV at
-tt, slow_cold and fast_hot, from 3.84, 4.03 and 3.84 mV. `supply_quiet` reads 1.28, 1.56
-and 1.34 mV and misses at slow_cold, where the DOWN current still reaches OUT about 0.1 ns
-after the UP current (doc/failures.rst 1.9, with the attempts made). It stays in
-`signoff/pending` with its figure, as do the 2 mV aimed for the ripple at slow_cold and
-fast_hot and the block rows `cp_excursion` and `cp_supply_step`. Run once outside CI at
-slow_cold, the supply bench moves by at most 0.023 mV at reltol 1e-5 or with its ripple
-shifted by 0.5 ns (doc/supply_checks.rst). The plot below is the locked VTUNE over one
-reference cycle at fast_hot, before and after the repair, each trace naming its run.
+gate. With the dump at VSS, the UP cascodes' DIBL moved their common source node a by 4 mV
+at each UP edge at slow_cold, and its 0.2 pF took that charge from OUT; the dump now returns
+through a diode near the locked VTUNE (doc/failures.rst 1.11). Node a's wiring to VSS-side
+nets, which a supply step inside a pulse turned into charge on OUT, is balanced by a 9.5 fF
+MIM from the DOWN sink's drain to VDD (1.10). On the extraction `supply_ripple` reads 1.82,
+2.31 and 1.78 mV at tt, slow_cold and fast_hot, from 3.84, 4.03 and 3.84 mV before the
+repair, and `supply_quiet` 1.21, 1.37 and 1.16 mV: both are met at every corner.
+`signoff/pending` keeps the 2 mV aimed for the ripple at slow_cold and the block row
+`cp_excursion`. Run once outside CI at slow_cold on the blocks of commit 5c95989, the supply
+bench moved by at most 0.023 mV at reltol 1e-5 or with its ripple shifted by 0.5 ns
+(doc/supply_checks.rst; not run again on this pump). The plot below is the locked VTUNE
+over one quiet reference cycle at slow_cold, with the pump of commit b17ef97 and with that
+of commit 8e0c41a, this pump, each extracted, from `signoff sim signoff/guntra.toml supply`; each trace names its
+run.
 
 ![locked VTUNE over one reference cycle](doc/plots/vtune_cycle.png)
 
-The supply bench now prints the reference spur on the transistors, from its quiet locked
-VTUNE: -78.7, -69.4 and -79.4 dBc at tt, slow_cold and fast_hot, against a stretch limit of
--70 dBc that slow_cold misses for the reason of `supply_quiet`. The model's spur row, taken from each pulse's charge at its end, reads -73.0, -68.3 and
--77.5 dBc and misses its stretch limit at slow_cold, where the in-phase pulse charge is
--2.5 fC. Everything not met
-is listed with its reason in `signoff/pending`, which CI prints. The crossing corners of the
-specification's ranges were run again by `make crossings`, outside CI, with the repaired
-blocks extracted (doc/crossings.rst, commit 988a802): 91 of 92 figures met their rows, and
-`cp_charge` at code 15, OUT 1.2 V, slow transistors with low R and C read 4.20 fC against
-4 fC, a code that trim does not pick there. It is listed.
+The supply bench prints the reference spur on the transistors, from its quiet locked
+VTUNE: -79.4, -70.3 and -79.2 dBc at tt, slow_cold and fast_hot, within the stretch limit
+of -70 dBc. The model's spur row, taken from each pulse's charge at its end, reads -77.6,
+-71.5 and -79.0 dBc. Everything not met is listed with its reason in `signoff/pending`,
+which CI prints. The crossing corners of the specification's ranges were run again by
+`make crossings`, outside CI, with the pump of this commit extracted (doc/crossings.rst,
+commit 8f80652): 91 of 92 figures met their rows, and `cp_charge` at code 0, OUT 0.4 V,
+slow transistors with low R and C read 4.52 fC against 4 fC, a code that trim does not
+pick there. It is listed.
 
 The lock plot below is from the lock bench at tt of the same run, drawn by `make docplots`
 (the pump, trim bank and bias extracted). VTUNE moves from 0.72 V to
@@ -243,16 +251,17 @@ slack of each Liberty corner and the violation counts from the flow's own report
 
 ## 6. Notes on CI time
 
-The lock transient is the longest run. Its Newton iterations are the same as before the
-supply repair (537,882 at tt), and its CPU time on one thread moves with the machine's load:
-350 s at tt in `make lock` with nothing beside it, and 515, 562 and 490 s at tt, slow_cold
-and fast_hot inside `signoff run -j 8` with the other benches beside it (the final `.ci/run`
-below), over the budget of 8 minutes a corner, which stays in `signoff/pending`. The
+The lock transient is the longest run. Its Newton iterations stay near those before the
+supply repair (528,464 at tt now, 537,882 then), and its CPU time on one thread moves with
+the machine's load: 289 s at tt in `make lock` with nothing beside it, and 403, 489 and
+351 s at tt, slow_cold and fast_hot inside `signoff run -j 8` with the other benches
+beside it (the final `.ci/run` below), slow_cold over the budget of 8 minutes a corner,
+which stays in `signoff/pending`. The
 closed-loop benches merge the extraction's parallel fingers and its identical trim legs
 for this (doc/failures.rst 4.6 and 4.8); over 10 us the two merges moved the FB edges by at
 most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. `.ci/run` on a clean clone of
-commit 702dafc, with an empty HOME, took 49 minutes on 8 cores and exited 0: SIGNOFF OPEN
-for `signoff/guntra.toml` (only rows in `signoff/pending` open, its four planted faults
-caught), SIGNOFF PASS for the three drawn blocks with the trim layout fault caught, and the
-clone unchanged. The commits after it change only the README, the datasheet and the pending
-list.
+commit d3d0642, with an empty HOME, took about 53 minutes on 8 cores and exited 0: SIGNOFF
+OPEN for `signoff/guntra.toml` (only `cp_excursion`, in `signoff/pending`, open; its four
+planted faults caught), SIGNOFF PASS for the three drawn blocks with the trim layout fault
+caught, pytest 281 passed with 7 listed misses, and the clone unchanged. The commits after
+it change only the README, the datasheet and the pending list.
