@@ -27,8 +27,10 @@ xnrc     ng      VBNC    nr      VSS  sky130_fd_pr__nfet_01v8 w=13.44  l=0.5   a
 *------------------------------------------------------------------------------
 * UP source and its output, dump and test cascodes
 *------------------------------------------------------------------------------
-* L 0.5 keeps node a within 2 mV as the output cascode's drain moves from the
-* dump's VSS to OUT. At L 0.25 the charge per pulse varied 2.7 fC with OUT.
+* The cascodes are at L 0.5 against DIBL, which moves node a with the
+* conducting cascode's drain voltage: at L 0.25 the charge per pulse varied
+* 2.7 fC with OUT, and at L 0.5 a still moved 4 mV between a dump at VSS and
+* OUT at 0.8 V at slow_cold, which the dump diode below takes out.
 xpu      a       ITRIM   VDD     VDD  sky130_fd_pr__pfet_01v8 w=180    l=5     ad=52.2   as=52.2   pd=360.58  ps=360.58  $ gm/ID 15 at L 5: 900 um2 for 0.3% sigma
 xpuo     OUT     guo     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
 xpud     dmp     gud     a       VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.5   ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xprc
