@@ -246,6 +246,23 @@ module ctrl_tb;
         check_unchanged("4 bits, then 6 SCK edges with CSB high", seen);
     endtask
 
+    // CSB pulses with no SCK edge, then a write of a code other than the one
+    // held, so that a refused write shows on TRIM and TEST.
+    task automatic empty_pulses_then_write(input int pulses, input logic [3:0] code, input logic test_bit);
+        string name;
+        int    seen;
+        if (pulses == 1)
+            name = "1 CSB pulse without SCK";
+        else
+            name = $sformatf("%0d CSB pulses without SCK", pulses);
+        seen = changes;
+        for (int pulse = 0; pulse < pulses; pulse++)
+            frame('0, 0);
+        check_unchanged(name, seen);
+        write(code, test_bit);
+        check_outputs({"write after ", name, ", ", code_name(code, test_bit)});
+    endtask
+
     // -------------------------------------------------------------------------
     // FB frequency over ten-cycle windows
     // -------------------------------------------------------------------------
@@ -366,6 +383,18 @@ module ctrl_tb;
         // malformed frames from 7 with TEST low, then from 8 with TEST high
         malformed_frames(1'b1, 4'd7, 1'b0);
         malformed_frames(1'b0, 4'd8, 1'b1);
+
+        // writes after CSB pulses without SCK, each to another code and TEST
+        // level, and the production order: a trim read in TEST, a CSB pulse
+        // without SCK, then the final write with TEST low
+        write(4'd7, 1'b0);
+        empty_pulses_then_write(1, 4'd11, 1'b0);
+        empty_pulses_then_write(1, 4'd2,  1'b1);
+        empty_pulses_then_write(2, 4'd13, 1'b0);
+        empty_pulses_then_write(3, 4'd4,  1'b1);
+        empty_pulses_then_write(3, 4'd14, 1'b0);
+        write(4'd9, 1'b1);
+        empty_pulses_then_write(1, 4'd5,  1'b0);
 
         // reset within a frame, the rest of the frame then ignored
         csb = 0;
