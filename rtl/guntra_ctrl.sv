@@ -16,21 +16,23 @@ module guntra_ctrl (
 
     logic [FRAME_BITS-1:0] shift;
     logic [2:0]            count;
-    logic                  frame_toggle;
+    logic                  frame_mark;
     logic                  frame_seen;
     logic                  first_bit;
 
-    // frame start, marked at CSB's fall
+    // Frame start, marked at CSB's fall: the mark is set unequal to
+    // frame_seen, the SCK side's copy, whatever frames came before, so a
+    // frame after CSB pulses with no SCK edge is still marked.
     always_ff @(negedge csb or negedge rst_n) begin
         if (!rst_n)
-            frame_toggle <= 1'b0;
+            frame_mark <= 1'b0;
         else
-            frame_toggle <= ~frame_toggle;
+            frame_mark <= ~frame_seen;
     end
 
     // The first SCK edge of a frame restarts the bit count, so the count is
     // never cleared by the CSB edge that reads it.
-    assign first_bit = frame_toggle != frame_seen;
+    assign first_bit = frame_mark != frame_seen;
 
     // shift in, MSB first: TEST, TRIM[3:0]
     always_ff @(posedge sck or negedge rst_n) begin
@@ -40,7 +42,7 @@ module guntra_ctrl (
             frame_seen <= 1'b0;
         end else if (!csb) begin
             shift      <= {shift[FRAME_BITS-2:0], sdi};
-            frame_seen <= frame_toggle;
+            frame_seen <= frame_mark;
             if (first_bit)
                 count <= 3'd1;
             // held at FRAME_BITS + 1 once a frame is too long
