@@ -99,7 +99,9 @@ their Magic extractions and the PFD, the filter and the kit buffers on REF
 and FB are schematics. "Model" means the loop model of the model bench,
 whose parameters come from block runs on those same netlists at the same
 corner. "RTL" is the register's SystemVerilog in Icarus, and "flow" its
-routed netlist.
+routed netlist. The register's rows (``ctrl_bench``, ``ctrl_reset`` and the
+three flow rows) are from ``signoff sim signoff/guntra.toml ctrl`` and
+``flow`` on commit 9fb58e3, whose register is the one described here.
 
 =================  ====================================================  ============  ===================  ==================  ==========  ======
 Row                Parameter                                             Limit         Worst figure         Corner              Source      Status
@@ -130,7 +132,7 @@ cp_leak            OUT leakage, both sources on their dumps              100 pA 
 ctrl_bench         control register bench around the loop model          0 failures    0                    RTL                 RTL         met
 ctrl_reset         unknown register outputs after reset                  0             0                    RTL                 RTL         met
 flow_setup         setup slack of the routed register, 5 % derate        0 ns min      24.38 ns             slow Liberty        flow        met
-flow_hold          hold slack of the routed register, 5 % derate         0 ns min      0.157 ns             fast Liberty        flow        met
+flow_hold          hold slack of the routed register, 5 % derate         0 ns min      0.252 ns             fast Liberty        flow        met
 flow_violations    routing, DRC and antenna violations                   0             0                    routed block        flow        met
 =================  ====================================================  ============  ===================  ==================  ==========  ======
 
@@ -250,8 +252,9 @@ The register is timed by the kit's stock OpenROAD flow for sky130hd
 1.95 V) Liberty corners with a 5 % derate, for a 10 MHz SCK, SDI changed
 within 10 ns after SCK falls, and CSB rising and falling half a bit from the
 nearest SCK rise. The routed block has 24.4 ns of setup slack (the 25 ns
-bound on the release of rst_n) and 0.16 ns of hold slack, and no routing,
-DRC or antenna violation (``flow`` bench in the run above). The frame start
+bound on the release of rst_n) and 0.25 ns of hold slack, and no routing,
+DRC or antenna violation (``signoff sim signoff/guntra.toml flow`` on
+commit 9fb58e3). The frame start
 is marked by a flop clocked on CSB's fall, and the first SCK edge of a frame
 restarts the bit count, so no edge both clears and reads the count.
 

@@ -155,9 +155,10 @@ The findings are listed in the order of the review, most serious first.
 2. Review of the first cut and of the layout plan
 =================================================
 
-The first cut was reviewed from its netlists and waveforms (C1 to C3), and
-the layout plan on paper (L1 to L5). Figures in the last column are from the
-runs that doc/failures.rst and the README name.
+The first cut was reviewed from its netlists and waveforms (C1 to C3; C4
+was found later in the register), and the layout plan on paper (L1 to L5).
+Figures in the last column are from the runs that doc/failures.rst and the
+README name.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +204,13 @@ runs that doc/failures.rst and the README name.
      - the lock bench's printed CPU time, in the README;
        ``tests/test_vcodiv.py`` (FB edges within 1 ps of the exact solution);
        ``tests/test_rig.py`` (the merges)
+   * - C4
+     - A frame after an odd number of CSB pulses without SCK was refused,
+       losing the final trim write.
+     - breaks the trimmed bandwidth
+     - The CSB-fall flop marks each frame against the SCK side's copy
+       (doc/failures.rst 6.3).
+     - ``ctrl_bench``; ``flow_hold``
    * - L1
      - A long DOWN steering node shielded by VDD couples supply ripple into
        OUT.

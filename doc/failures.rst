@@ -620,13 +620,13 @@ CSB thus both clocked the load flops and started clearing the count that
 enabled them, a race that OpenSTA skips unless timing through clear arcs is
 turned on. With it on, the routed block held it by 0.26 ns at the fast
 corner (``signoff sim signoff/guntra.toml flow --corner tt`` on the first
-register). A flop clocked by CSB's fall now toggles at every frame start,
-and the first SCK edge that sees the toggle restarts the count, so the
+register). A flop clocked by CSB's fall then toggled at every frame start,
+and the first SCK edge that saw the toggle restarted the count, so the
 count is steady when CSB rises. A frame with no SCK edge loads nothing. The
-worst hold path of the routed block is now the frame mark's own toggle
+worst hold path of the routed block was then the frame mark's own toggle
 loop (0.16 ns at the fast corner, with the flow's 0.1 ns margin), and the
-ctrl bench reads 0 failures and 0 unknown outputs (``signoff sim`` of
-commit f97aad2).
+ctrl bench read 0 failures and 0 unknown outputs (``signoff sim`` of
+commit f97aad2). Section 6.3 replaces the toggle.
 
 6.2 Clock tree padding and a report that hung
 ---------------------------------------------
@@ -639,3 +639,36 @@ While the bound on rst_n's release was written to every endpoint, it ended
 on a clock-tree dummy load, and the final report's image step hung for over
 9 minutes until the run was ended. The bound now goes to the flops' reset
 pins alone (``flow/constraint.sdc``), and the flow takes 65 to 75 s.
+
+6.3 Frame refused after a CSB pulse with no SCK edge
+----------------------------------------------------
+
+After a write of TEST 1 code 9, one CSB low pulse with no SCK edge and a
+write of TEST 0 code 5, the register kept TEST 1 and code 9: in production
+the pump would have been left in TEST with DOWN off, or on another code
+than the trimmed one, with nothing on the port to show it. The frame mark
+of 6.1 toggled at every CSB fall and the SCK side copied it at each rising
+edge, a frame's first bit being where the two differed. An empty pulse
+toggled the mark with nothing to copy it, so the next CSB fall toggled it
+back to equal the copy. That frame's first SCK edge did not restart the bit
+count, which ran on from the earlier frame to its hold value of six, and
+the load was refused; so after any odd number of empty pulses in a row.
+The ctrl bench's malformed frames followed each empty pulse with a write of
+the code already held, so the refusal changed nothing a check could see.
+The bench now writes another code and TEST level after one, two and three
+empty pulses and in the production order above; on the old register these
+read 16 failed checks of 231 (``signoff sim signoff/guntra.toml ctrl`` on
+commit 23df69f).
+
+The CSB-fall flop (now ``frame_mark``) loads the inverse of the SCK side's
+copy instead of its own, so every CSB fall marks a frame start whatever
+came before. The ctrl bench reads 0 failures in 236 checks and the reset
+test 0 failures and 0 unknown outputs in 896 (``signoff sim
+signoff/guntra.toml ctrl`` on commit 9fb58e3). The change adds a path from
+the SCK-clocked copy to the CSB-fall flop, with 48.57 ns of setup slack at
+the slow corner and 50.13 ns of hold slack at the fast one, and removes the
+toggle loop, the old worst hold path. The routed block has 24.377 ns of
+setup slack (the bound on rst_n's release) and 0.2517 ns of hold slack (an
+SCK flop's enable loop, fast corner), with no routing, DRC or antenna
+violation (``signoff sim signoff/guntra.toml flow`` on commit 9fb58e3; the
+new path's slacks from OpenSTA on that run's final netlist and SPEF).

@@ -42,7 +42,10 @@ their Magic extractions; the PFD, the filter and the kit buffers on REF and FB a
 schematics. Each drawn block also passes DRC, LVS and its own rows in its own
 configuration (`signoff/guntra_cp.toml`, `guntra_trim.toml`, `guntra_bias.toml`). The
 figures below are from the spec stage of `signoff run signoff/guntra.toml -j 8` in `.ci/run`
-on a clean clone of commit d3d0642, whose circuits and drawing are those of this commit. "Extracted"
+on a clean clone of commit d3d0642, whose circuits and drawing are those of this commit; the
+register's rows (`ctrl_bench`, `ctrl_reset` and the three flow rows) are from
+`signoff sim signoff/guntra.toml ctrl` and `flow` on commit 9fb58e3, whose register is this
+commit's. "Extracted"
 means the drawn blocks extracted and the others as schematics. "Model" means the loop model
 of the model bench, whose parameters come from block runs on those netlists at the same
 corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions and curves.
@@ -75,7 +78,7 @@ corner. The datasheet, `doc/datasheet.rst`, gives every row with its conditions 
 | ctrl_bench | control register bench around the loop model | 0 failures | one run | 0 | RTL, Icarus | met |
 | ctrl_reset | unknown register outputs after reset | 0 | one run | 0 | RTL, Icarus | met |
 | flow_setup | setup slack, slow and fast Liberty, 5 % derate | 0 ns min | one run | 24.38 ns | routed | met |
-| flow_hold | hold slack, same | 0 ns min | one run | 0.157 ns | routed | met |
+| flow_hold | hold slack, same | 0 ns min | one run | 0.252 ns | routed | met |
 | flow_violations | routing, DRC and antenna | 0 | one run | 0 | routed | met |
 
 The model agrees with the transistors on the main figure, so the agreement goal (within
