@@ -258,13 +258,15 @@ The lock transient is the longest run. Its Newton iterations stay near those bef
 supply repair (528,464 at tt now, 537,882 then), and its CPU time on one thread moves with
 the machine's load: 289 s at tt in `make lock` with nothing beside it, and 403, 489 and
 351 s at tt, slow_cold and fast_hot inside `signoff run -j 8` with the other benches
-beside it (the final `.ci/run` below), slow_cold over the budget of 8 minutes a corner,
-which stays in `signoff/pending`. The
+beside it (`.ci/run` on commit d3d0642), slow_cold over the budget of 8 minutes a corner,
+which stays in `signoff/pending`. The `.ci/run` on commit 9cfed8a below read 233, 254 and
+210 s with the same Newton iterations (528,464 at tt). The
 closed-loop benches merge the extraction's parallel fingers and its identical trim legs
 for this (doc/failures.rst 4.6 and 4.8); over 10 us the two merges moved the FB edges by at
 most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. `.ci/run` on a clean clone of
-commit d3d0642, with an empty HOME, took about 53 minutes on 8 cores and exited 0: SIGNOFF
-OPEN for `signoff/guntra.toml` (only `cp_excursion`, in `signoff/pending`, open; its four
-planted faults caught), SIGNOFF PASS for the three drawn blocks with the trim layout fault
-caught, pytest 281 passed with 7 listed misses, and the clone unchanged. The commits after
-it change only the README, the datasheet and the pending list.
+commit 9cfed8a, with an empty HOME and nothing else running, took about 23 minutes on 8
+cores (53 minutes on commit d3d0642) and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
+(only `cp_excursion`, in `signoff/pending`, open; its four planted faults caught; the
+register's rows read as in the table), SIGNOFF PASS for the three drawn blocks with the trim
+layout fault caught, pytest 281 passed with 7 listed misses, and the clone unchanged. The
+commit after it changes only the README.
