@@ -201,7 +201,8 @@ README name.
        step guard ahead of each FB edge; chgtol=1e-13 was tried and put back
        (doc/failures.rst 4.6 and 4.8). The merged netlist moves the FB
        edges by 0.1 ps over 10 us.
-     - the lock bench's printed CPU time, in the README;
+     - the lock bench's printed Newton iterations and time points, in the
+       README;
        ``tests/test_vcodiv.py`` (FB edges within 1 ps of the exact solution);
        ``tests/test_rig.py`` (the merges)
    * - C4

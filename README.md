@@ -254,18 +254,16 @@ slack of each Liberty corner and the violation counts from the flow's own report
 
 ## 6. Notes on CI time
 
-The lock transient is the longest run. Its Newton iterations stay near those before the
-supply repair (528,464 at tt now, 537,882 then), and its CPU time on one thread moves with
-the machine's load: 289 s at tt in `make lock` with nothing beside it, and 403, 489 and
-351 s at tt, slow_cold and fast_hot inside `signoff run -j 8` with the other benches
-beside it (`.ci/run` on commit d3d0642), slow_cold over the budget of 8 minutes a corner,
-which stays in `signoff/pending`. The `.ci/run` on commit 9cfed8a below read 233, 254 and
-210 s with the same Newton iterations (528,464 at tt). The
+The lock transient is the longest run, and its cost is stated by the counts that the lock
+bench prints, because its CPU time moves with the machine's load. In the `.ci/run` below it
+took 528,464 / 585,709 / 504,311 Newton iterations at 160,842 / 177,001 / 154,371 time
+points (tt / slow_cold / fast_hot), within the plan's 0.5 to 0.6 million iterations at 0.15
+to 0.18 million points (537,882 iterations at tt before the supply repair). The
 closed-loop benches merge the extraction's parallel fingers and its identical trim legs
 for this (doc/failures.rst 4.6 and 4.8); over 10 us the two merges moved the FB edges by at
 most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. `.ci/run` on a clean clone of
 commit 9cfed8a, with an empty HOME and nothing else running, took about 23 minutes on 8
-cores (53 minutes on commit d3d0642) and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
+cores and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
 (only `cp_excursion`, in `signoff/pending`, open; its four planted faults caught; the
 register's rows read as in the table), SIGNOFF PASS for the three drawn blocks with the trim
 layout fault caught, pytest 281 passed with 7 listed misses, and the clone unchanged. The
