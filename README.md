@@ -262,7 +262,7 @@ to 0.18 million points (537,882 iterations at tt before the supply repair). The
 closed-loop benches merge the extraction's parallel fingers and its identical trim legs
 for this (doc/failures.rst 4.6 and 4.8); over 10 us the two merges moved the FB edges by at
 most 0.1 ps and 0.05 ps. `.ci/run` runs one more lock at tt in `make lock`. `.ci/run` on a clean clone of
-commit 9cfed8a, with an empty HOME and nothing else running, took about 23 minutes on 8
+commit da6d1ed, with an empty HOME and nothing else running, took about 18 minutes on 8
 cores and exited 0: SIGNOFF OPEN for `signoff/guntra.toml`
 (only `cp_excursion`, in `signoff/pending`, open; its four planted faults caught; the
 register's rows read as in the table), SIGNOFF PASS for the three drawn blocks with the trim
